@@ -1,0 +1,136 @@
+Design review
+=============
+
+The plan was reviewed before design by reviewers who worked concrete cases
+through it. Each row gives the failing case they showed, its severity, the fix
+that the design carries, and the run that covers it. Where that run is not built
+yet, the row says so, and the part stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Every undriven capacitance on the top plate holds input charge and widens
+       the input range by (16 + Cx/Cu)/16. With Cu = 20 fF and Cx of 30 to 60 fF
+       the levels at 0.95 of full scale clip.
+     - Serious
+     - Cu is a 5.7 um square cap_cmim (about 50 fF). Cx is budgeted under 0.5 Cu
+       with the comparator pair no larger than its offset needs.
+     - ``cdac_cap`` (Cx of the array and switches from a simulation) and
+       ``levels`` at 0.95 of full scale. Cx with the sampler and comparator
+       attached and the model's gain from Cx are not built yet.
+   * - 2
+     - One sampler per side tracked the far half of X through Sp4, whose
+       resistance peaks near 0.5 V at 1.08 V and -40 C, which costs about 55.8 dB
+       at Nyquist.
+     - Serious
+     - Each half of X has its own bootstrapped sampler. Sp4 is open while
+       sampling and closes when sample falls.
+     - ``sampler_track`` at ss_cold with a full-scale sine near Nyquist.
+   * - 3
+     - Settling budgets were set per part. A driver sized on D0 leaves about
+       1 LSB at the b2 decision once the 256 LSB step of cycle 4 goes through
+       Sp4.
+     - Serious
+     - One budget for the chain seen at XL through Sp4 at ss_cold, for the
+       cycle 4, 5 and 6 steps, with one driver cell sized for the hardest.
+     - ``settle`` at ss_cold.
+   * - 4
+     - A comparator clocked in cycle 3 releases channel charge on the top plate
+       as sample falls, and one clocked in cycle 15 sees 1.81 V from source to
+       gate.
+     - Serious
+     - cmp_clk comes from a clock gate that opens in cycles 4 to 13 only, and
+       the comparator reads XL.
+     - ``levels`` (waveforms looked at), the logic's gate enable.
+   * - 5
+     - In reset step 1 the floating halves reach +1.47 V and -0.49 V. A single
+       NMOS Sp4 then conducts, so vref feeds charge through XH, and devices on
+       XH see up to 1.47 V.
+     - Serious
+     - Sp4 is a T-switch with a grounded middle, the halves stay apart until the
+       next sample, and the comparator sits on XL with its clock stopped.
+     - ``sampler_droop`` checks the sampler's devices with XH at +1.47 V and XL
+       at -0.5 V at ff_hot. The stress check of every device on X in the whole
+       converter is not built yet.
+   * - 6
+     - Decoding sample or Sp3 from a binary counter can glitch at the 7 to 8
+       step while Sp2 is closed.
+     - Minor
+     - sample, sp2 to sp5 come straight from flip-flops and cmp_clk from a
+       clock gate. Only the up and down lines are decoded.
+     - Read from the synthesised netlist. A test that checks it is not built
+       yet.
+   * - 7
+     - The decision could be captured on the edge that resets the comparator,
+       and a metastable b1 could step both sides or neither.
+     - Minor
+     - An SR latch in the comparator holds the decision through reset, and b1 is
+       registered once and feeds both sides.
+     - ``comparator``, ``levels``. The undecided-comparator case of the logic
+       bench is not built yet.
+   * - 8
+     - A 4-bit counter cannot time 128 cycles, and idle power is 8 to 11 uW.
+     - Minor
+     - A 4-bit cycle counter and a 3-bit period counter, a root clock gate, and
+       logic power from OpenSTA with the activity of the same run.
+     - ``power_slow``.
+   * - 9
+     - A Y parasitic of 0.5 Cu and the leakage of a wide sampler spend the SNDR
+       budget.
+     - Minor
+     - Y parasitic under 0.3 Cu, droop taken from the sampler bench at ff_hot.
+     - ``cdac_cap``, ``sampler_droop``. The model that takes both is not built
+       yet.
+   * - 10
+     - Starting at cycle 14 after power-down added two reset cycles.
+     - Minor
+     - The sequencer starts at cycle 0 after the two-stage release.
+     - ``wake``.
+   * - 11
+     - Power-down cleared code against the port table.
+     - Minor
+     - Power-down clears code and done, as the datasheet says.
+     - The reset test in Icarus is not built yet.
+   * - 12
+     - A PMOS pair cannot work at 1 V common mode at 1.08 V, and an offset shift
+       checked without mismatch is zero by symmetry.
+     - Minor
+     - Common mode 0 to 0.5 V for small inputs, the shift taken for each
+       mismatch sample, noise at 0, 0.24 and 0.5 V.
+     - ``comparator`` (30 samples), ``comparator_noise``.
+   * - 13
+     - Closing Sp5 before Sp3 in reset step 2 draws charge from vcm.
+     - Minor
+     - Sp3 closes at the rising edge of cycle 15, Sp5 at its falling edge.
+     - The vcm power in ``power_fast``.
+   * - 14
+     - The comparator outputs were unloaded in the whole-converter deck.
+     - Minor
+     - The deck loads them with the logic's input pins.
+     - ``levels``.
+   * - 15
+     - The first energy count left out the redistribution step.
+     - Minor
+     - Every event of cycles 4 to 12 is counted, 2.80 Cu Vref^2.
+     - The energy script is not built yet.
+   * - 16
+     - CPU time was undercounted once faults rerun at every corner.
+     - Minor
+     - Faults aim at short benches.
+     - The CI log's time. The faults are not built yet.
+   * - R2.1
+     - ``levels_corners`` could pass on the schematic DAC. With 3 Cu of wiring
+       on Y in a layout, the DAC2 steps shrink by 16/19 and each DAC1 boundary
+       is off by about 2.5 LSB while the row stays green.
+     - Serious
+     - Once the array is drawn, its ``layout`` key makes every deck, levels too,
+       simulate the extracted array. Until then the row stays pending.
+     - ``levels_corners`` stays in ``signoff/pending`` until the drawn array
+       exists.

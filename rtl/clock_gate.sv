@@ -1,0 +1,22 @@
+// Latch-based clock gate
+
+`timescale 1ns / 1ps
+
+module clock_gate (
+    input  logic clk,
+    input  logic enable,
+    output logic gclk
+);
+
+`ifdef SYNTHESIS
+  sg13g2_lgcp_1 gate_cell (.CLK(clk), .GATE(enable), .GCLK(gclk));
+`else
+  logic enable_latched;
+
+  always_latch
+    if (!clk) enable_latched = enable;
+
+  assign gclk = clk & enable_latched;
+`endif
+
+endmodule

@@ -1,0 +1,85 @@
+"""Codes and figures written by the whole-converter benches."""
+
+import re
+
+CLOCK_NS = 31.25
+DONE_CYCLE = 14
+DONE_TOLERANCE_NS = 20.0
+SAMPLE_OFFSET_NS = 109.375
+LSB_PER_VOLT_AT_1V = 512.0
+
+
+class BenchError(Exception):
+    pass
+
+
+def done_time(start_ns):
+    """Time at which done rises for a conversion that starts at start_ns."""
+    return start_ns + DONE_CYCLE * CLOCK_NS
+
+
+def read_figures(log_text):
+    """Every 'name = number' line of a log, as a dictionary."""
+    pattern = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
+    found = {}
+    for line in log_text.splitlines():
+        match = pattern.match(line)
+        if match:
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError as error:
+                raise BenchError(f"unreadable figure: {line.strip()}") from error
+    return found
+
+
+def read_codes(code_text, starts_ns):
+    """One code for each conversion start in starts_ns, matched by the time of done."""
+    codes = [None] * len(starts_ns)
+    for line in code_text.splitlines():
+        if not line.strip():
+            continue
+        fields = line.split()
+        if len(fields) != 2:
+            raise BenchError(f"unreadable code line: {line!r}")
+        try:
+            time_ns, code = float(fields[0]), int(fields[1])
+        except ValueError as error:
+            raise BenchError(f"unreadable code line: {line!r}") from error
+        if not 0 <= code <= 1023:
+            raise BenchError(f"code out of range: {line!r}")
+        matches = [index for index, start in enumerate(starts_ns)
+                   if abs(time_ns - done_time(start)) <= DONE_TOLERANCE_NS]
+        if not matches:
+            continue
+        index = matches[0]
+        if codes[index] is not None:
+            raise BenchError(f"two codes for conversion {index}")
+        codes[index] = code
+    missing = [index for index, code in enumerate(codes) if code is None]
+    if missing:
+        raise BenchError(f"no code for conversions {missing}")
+    return codes
+
+
+def read_inputs(path, times_ns):
+    """Differential input at each time, from a wrdata file of the two source nodes."""
+    import numpy as np
+
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise BenchError(f"{path}: unreadable input record") from error
+    if data.shape[1] != 4 or data.shape[0] < 2:
+        raise BenchError(f"{path}: expected time and value columns of vinp and vinn")
+    time_ns = data[:, 0] * 1e9
+    if min(times_ns) < time_ns[0] or max(times_ns) > time_ns[-1]:
+        raise BenchError(f"{path}: sampling instants outside the record")
+    vinp = np.interp(times_ns, time_ns, data[:, 1])
+    vinn = np.interp(times_ns, data[:, 2] * 1e9, data[:, 3])
+    return vinp - vinn
+
+
+def ideal_code(differential_v, vref):
+    """Offset-binary code of an ideal converter with a full scale of +-vref."""
+    value = 512.0 + differential_v * 1024.0 / (2.0 * vref)
+    return min(1023, max(0, int(value // 1)))

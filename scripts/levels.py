@@ -1,0 +1,60 @@
+#!/usr/bin/env python3
+"""Code error of the eight fixed levels after a best-fit gain and offset."""
+
+import os
+import sys
+
+import numpy as np
+
+from conversions import SAMPLE_OFFSET_NS, BenchError, read_codes, read_inputs
+
+CONVERSIONS = 9
+FIRST_START_NS = 93.75
+PERIOD_NS = 500.0
+
+
+def starts():
+    return [FIRST_START_NS + index * PERIOD_NS for index in range(CONVERSIONS)]
+
+
+def fit_levels(inputs, codes, vref):
+    """Worst residual in LSB and gain error in percent of a straight-line fit."""
+    if len(inputs) != len(codes) or len(inputs) < 3:
+        raise BenchError("need at least three levels with one code each")
+    slope, offset = np.polyfit(inputs, codes, 1)
+    residual = codes - (slope * inputs + offset)
+    ideal_slope = 1024.0 / (2.0 * vref)
+    return {
+        "code_error_lsb": float(np.max(np.abs(residual))),
+        "gain_error_pct": float((slope / ideal_slope - 1.0) * 100.0),
+        "offset_lsb": float(offset - 512.0),
+    }
+
+
+def main(argv):
+    run_dir = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR")
+    vref_text = os.environ.get("SIGNOFF_VREF")
+    if not run_dir or not vref_text:
+        raise BenchError("SIGNOFF_DIR and SIGNOFF_VREF must be set")
+    vref = float(vref_text)
+
+    print(f"levels: reading {run_dir}", file=sys.stderr)
+    inputs = read_inputs(os.path.join(run_dir, "inputs.txt"), [t + SAMPLE_OFFSET_NS for t in starts()])
+    with open(os.path.join(run_dir, "codes.txt")) as handle:
+        codes = np.array(read_codes(handle.read(), starts()), dtype=float)
+
+    # Skip the warm-up conversion
+    result = fit_levels(inputs[1:], codes[1:], vref)
+    for index in range(1, CONVERSIONS):
+        print(f"code_{index} = {int(codes[index])}")
+    for name, value in result.items():
+        print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv))
+    except (BenchError, OSError, ValueError) as error:
+        print(f"levels: {error}", file=sys.stderr)
+        sys.exit(1)

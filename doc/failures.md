@@ -1,0 +1,27 @@
+# Design failures
+
+Each entry is a design or bench that did not work, why, and what changed.
+
+## Sampler
+
+**Bootstrap ratio too low.** A 97 fF bootstrap capacitor let the gate drive fall by 5.7% of vdd for each volt of input, because the boosted node carries its own parasitics. The tracking error was 0.24 LSB with a 0.8 um switch. A 385 fF capacitor cut it to 0.11 LSB at the same width.
+
+**Bottom plate pulled below ground.** The bootstrap capacitor's bottom plate was released as tracking started, so charging the gate dragged it to -0.23 V and put 1.55 V across the kick device. A delayed enable now releases it only after the gate has risen.
+
+**Gate rising too fast from -0.5 V.** With XL at -0.5 V and vin at 1 V, the gate rose in 0.4 ns and the switch saw 1.71 V. A weak charging device (0.15/2 um) slows the rise to several nanoseconds, so the output follows the gate.
+
+**Cascode overstress.** The discharge cascode saw 1.60 V at ff_hot. A guard device, a cascode twice the width of the discharge device and a small coupling capacitor keep it under 1.5 V. A larger coupling capacitor (6 fF) cost 0.03 LSB of tracking, so the smallest one is kept.
+
+**Gate dip below ground.** The gate dipped to -0.10 V as tracking started, through coupling from the discharge enable and the kick, and the XH switch then saw 1.58 V. A slow pull-down in the enable inverter and a slower kick device removed the dip.
+
+## Logic
+
+**Logic power of 97 uW.** In the first cut every one of the 40 registers was clocked in every cycle at fast speed, about 1.8 uW each at 32 MHz in OpenSTA with the typical Liberty. The output register and the speed register now sit behind a clock gate that opens once a conversion, the decision register is clocked by the comparator clock (ten cycles of sixteen), and the period counter has a gate that opens at the end of cycle 15. The logic power fell to 65 uW in a co-simulation with the comparator held low.
+
+## Benches
+
+**Co-simulation hung.** ngspice waited forever once the Icarus module had an output port wider than 32 bits. The wrapper now splits the outputs into four ports of at most 24 bits, listed in one output vector in the deck.
+
+**Figures not read.** A figure printed as `levels.code_error_lsb = ...` was not taken by the sign-off tool, which reads bare names and files them under the bench. The decks and post scripts print bare names, and the inputs reach the post scripts through a wrdata file instead of printed figures.
+
+**Loose tolerance moved the codes.** With reltol = 1e-3 the whole-converter run was 35% faster, but the code of the first conversion at zero input moved from 511 to 517. The runs keep reltol = 1e-4.
