@@ -1,4 +1,4 @@
-Capacitor array parasitics on X and Y
+Capacitor array parasitics on X and Y, alone and with its sampler and comparator
 
 .param period=31.25n
 .param t3={3.5*period}
@@ -52,7 +52,21 @@ Vsp5 sp5 0 PWL(0 {vdd} {4*period} {vdd} {4*period+edge} 0)
 
 Xarray xh xl h0 h1 h2 h3 l0 l1 l2 l3 d0 d1 d2 d3 sp2 sp3 sp4 sp5 vcm vdd 0 cdac
 
-.save v(xl) v(xarray.y)
+* A second array with its two samplers and the comparator on XL, as in the converter.
+* The comparator's clock stays low and its other input sits on an ideal source.
+Vin_full in_full_src 0 {vin}
+Rin_full in_full_src in_full 1k
+Vsample_full sample_full 0 PWL(0 {vdd} {t3} {vdd} {t3+edge} 0)
+Xsample_h in_full xh_full sample_full vdd 0 sampler
+Xsample_l in_full xl_full sample_full vdd 0 sampler
+Vother other 0 {vin}
+Vcmp_clk cmp_clk 0 0
+Xcompare xl_full other cmp_clk outp outn vdd 0 comparator
+Cpins_p outp 0 30f
+Cpins_n outn 0 30f
+Xfull xh_full xl_full h0 h1 h2 h3 l0 l1 l2 l3 d0 d1 d2 d3 sp2 sp3 sp4 sp5 vcm vdd 0 cdac
+
+.save v(xl) v(xarray.y) v(xl_full) v(xfull.y)
 .tran 200p {tend}
 
 .control
@@ -89,10 +103,22 @@ let cx_over_cu = dyb / dxb - 17
 let cy_over_cu = dxa / dya - 16
 let gain_x = dxa / vstep
 let drift = (xb1 - xb0) / 21n
-echo "cdac_cap.cx_over_cu = $&cx_over_cu"
-echo "cdac_cap.cy_over_cu = $&cy_over_cu"
-echo "cdac_cap.x_plate_gain = $&gain_x"
-echo "cdac_cap.x_level_v = $&xa1"
-echo "cdac_cap.x_drift_v_per_s = $&drift"
+echo "cx_over_cu = $&cx_over_cu"
+
+* The same for the top plate with its sampler and comparator
+meas tran fxb0 find v(xl_full) at=$&tb0
+meas tran fxb1 find v(xl_full) at=$&tb1
+meas tran fxb2 find v(xl_full) at=$&tb2
+meas tran fyb0 find v(xfull.y) at=$&tb0
+meas tran fyb1 find v(xfull.y) at=$&tb1
+meas tran fyb2 find v(xfull.y) at=$&tb2
+let fdxb = fxb2 - 2 * fxb1 + fxb0
+let fdyb = fyb2 - 2 * fyb1 + fyb0
+let topplate_cx_over_cu = fdyb / fdxb - 17
+echo "topplate_cx_over_cu = $&topplate_cx_over_cu"
+echo "cy_over_cu = $&cy_over_cu"
+echo "x_plate_gain = $&gain_x"
+echo "x_level_v = $&xa1"
+echo "x_drift_v_per_s = $&drift"
 .endc
 .end

@@ -88,8 +88,8 @@ meas tran dfine2 find v(dmv) at=tfine2
 let offset2 = dfine2 - 0.05
 let shift = offset2 - $offset
 
-echo "comparator.offset_mv = $offset"
-echo "comparator.offset_cm005_mv = $&offset2"
-echo "comparator.shift_mv = $&shift"
+echo "offset_mv = $offset"
+echo "offset_cm005_mv = $&offset2"
+echo "shift_mv = $&shift"
 .endc
 .end

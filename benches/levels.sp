@@ -34,6 +34,7 @@ Xadc vinp vinn vref vcm vdd 0 clk pd speed converter
 .tran 1n 4560n
 
 .control
+save v(vinp) v(vinn) v(xadc.xcore.xsample_ph.gate) v(xadc.xcore.xsample_pl.gate) v(xadc.xcore.xsample_nh.gate) v(xadc.xcore.xsample_nl.gate) v(xadc.xcore.xcdac_p.b) v(xadc.xcore.xcdac_p.g2) v(xadc.xcore.xcdac_p.g4) v(xadc.xcore.xcdac_p.mid) v(xadc.xcore.xcdac_n.b) v(xadc.xcore.xcdac_n.g2) v(xadc.xcore.xcdac_n.g4) v(xadc.xcore.xcdac_n.mid) v(xadc.xcore.xcompare.p) v(xadc.xcore.xcompare.q) v(xadc.xcore.xcompare.tail)
 save v(inp_src) v(inn_src) v(xadc.sample) v(xadc.cmp_clk) v(xadc.xcore.xph) v(xadc.xcore.xpl) v(xadc.xcore.xnh) v(xadc.xcore.xnl) v(xadc.outp) v(xadc.outn) v(xadc.xcore.h0p) v(xadc.xcore.h0n)
 run
 
@@ -42,6 +43,9 @@ wrdata waves.txt v(xadc.sample) v(xadc.cmp_clk) v(xadc.xcore.xph) v(xadc.xcore.x
 
 * Write the inputs for the post script
 wrdata inputs.txt v(inp_src) v(inn_src)
+
+* Write the terminals of every device on the top plates, in the order of scripts/stress.py
+wrdata stress.txt v(vinp) v(vinn) v(xadc.xcore.xph) v(xadc.xcore.xpl) v(xadc.xcore.xnh) v(xadc.xcore.xnl) v(xadc.xcore.xsample_ph.gate) v(xadc.xcore.xsample_pl.gate) v(xadc.xcore.xsample_nh.gate) v(xadc.xcore.xsample_nl.gate) v(xadc.xcore.xcdac_p.b) v(xadc.xcore.xcdac_p.g2) v(xadc.xcore.xcdac_p.g4) v(xadc.xcore.xcdac_p.mid) v(xadc.xcore.xcdac_n.b) v(xadc.xcore.xcdac_n.g2) v(xadc.xcore.xcdac_n.g4) v(xadc.xcore.xcdac_n.mid) v(xadc.xcore.xcompare.p) v(xadc.xcore.xcompare.q) v(xadc.xcore.xcompare.tail)
 .endc
 
 .end

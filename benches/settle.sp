@@ -124,12 +124,12 @@ meas tran x6_final find v(xnl) at=$&end6
 let step4 = abs(x4 - x4_final) / 1.953e-3
 let step5 = abs(x5 - x5_final) / 1.953e-3
 let step6 = abs(x6 - x6_final) / 1.953e-3
-echo "settle.step4_lsb = $&step4"
-echo "settle.step5_lsb = $&step5"
-echo "settle.step6_lsb = $&step6"
-echo "settle.x4_final_v = $&x4_final"
-echo "settle.x5_final_v = $&x5_final"
-echo "settle.x6_final_v = $&x6_final"
+echo "step4_lsb = $&step4"
+echo "step5_lsb = $&step5"
+echo "step6_lsb = $&step6"
+echo "x4_final_v = $&x4_final"
+echo "x5_final_v = $&x5_final"
+echo "x6_final_v = $&x6_final"
 
 * Take the worst voltage between two terminals of the Sp4 devices
 let s1 = vecmax(abs(v(xp.g4) - v(xph)))
@@ -159,7 +159,7 @@ let s7 = vecmax(abs(v(xph)))
 let xh_min = vecmin(v(xph))
 compose stress values $stress_full $&s1 $&s2 $&s3 $&s4 $&s5 $&s6 $&s7
 let stress = vecmax(stress)
-echo "settle.sp4_stress_v = $&stress"
-echo "settle.xh_dip_v = $&xh_min"
+echo "sp4_stress_v = $&stress"
+echo "xh_dip_v = $&xh_min"
 .endc
 .end

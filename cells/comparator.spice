@@ -14,23 +14,28 @@ XMC6 clkt clkd vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.174p ad=0.174p ps=1
 * tail and input pair
 * The pair sits in its own n-well tied to the tail node, so no gate sees more than 1.5 V
 * when an input falls to -0.5 V during reset.
-XMT tail clkt vdd vdd sg13_lv_pmos w=0.3u l=0.7u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u ; weak tail keeps the pair in weak inversion at low common mode
-XM1 p inp tail tail sg13_lv_pmos w=4u l=0.3u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u ; area for 2 mV offset sigma, gate capacitance under 10 fF
-XM2 q inn tail tail sg13_lv_pmos w=4u l=0.3u ng=1 as=1.16p ad=1.16p ps=8.58u pd=8.58u ; matched to XM1
+XMT tail clkt vdd vdd sg13_lv_pmos w=1.5u l=0.5u ng=1 as=0.435p ad=0.435p ps=3.58u pd=3.58u ; 9 ns decision at ss_cold, limits the pair current at low common mode
+XM1 p inp tail tail sg13_lv_pmos w=5u l=0.3u ng=1 as=1.45p ad=1.45p ps=10.58u pd=10.58u ; 1.8 mV threshold sigma and 320 uV noise, 6 fF input in reset
+XM2 q inn tail tail sg13_lv_pmos w=5u l=0.3u ng=1 as=1.45p ad=1.45p ps=10.58u pd=10.58u ; matched to XM1
 
 * regenerative latch
 * The cross-coupled PMOS have their wells on their sources to lower the voltage that p and q
 * must reach before the latch engages.
-XM3 la lb p p sg13_lv_pmos w=1u l=0.5u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; long L for matching, referred offset 0.6 mV
-XM4 lb la q q sg13_lv_pmos w=1u l=0.5u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; matched to XM3
-XM5 la lb vss vss sg13_lv_nmos w=0.6u l=0.4u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u ; small so it engages late, referred offset 0.4 mV
-XM6 lb la vss vss sg13_lv_nmos w=0.6u l=0.4u ng=1 as=0.174p ad=0.174p ps=1.78u pd=1.78u ; matched to XM5
+XM3 la lb p p sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; weak so p and q integrate longer, long L for matching
+XM4 lb la q q sg13_lv_pmos w=0.5u l=0.5u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; matched to XM3
+XM5 la lb vss vss sg13_lv_nmos w=1u l=0.4u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; engages late, 1 mV offset per sigma at the input
+XM6 lb la vss vss sg13_lv_nmos w=1u l=0.4u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; matched to XM5
+
+* integration capacitors
+* They lengthen the integration so that the noise of the pair averages down below 350 uV.
+XCintp p vss cap_cmim w=5u l=5u ; 38 fF, integration time for the noise budget
+XCintq q vss cap_cmim w=5u l=5u ; matched to XCintp
 
 * reset switches
-XMR1 p clkb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u ; clears p within 1 ns
-XMR2 q clkb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u ; clears q within 1 ns
-XMR3 la clkb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u ; clears la within 1 ns
-XMR4 lb clkb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u ; clears lb within 1 ns
+XMR1 p clkb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u ; clears p and its 38 fF within 3 ns
+XMR2 q clkb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u ; matched to XMR1
+XMR3 la clkb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u ; clears la within 3 ns
+XMR4 lb clkb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u ; matched to XMR3
 
 * latch node inverters
 XMI1 setb lb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u ; minimum load on the latch

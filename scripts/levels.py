@@ -7,6 +7,7 @@ import sys
 import numpy as np
 
 from conversions import SAMPLE_OFFSET_NS, BenchError, read_codes, read_inputs
+from stress import load as load_stress, worst_device
 
 CONVERSIONS = 9
 FIRST_START_NS = 93.75
@@ -49,6 +50,11 @@ def main(argv):
         print(f"code_{index} = {int(codes[index])}")
     for name, value in result.items():
         print(f"{name} = {value:.4f}")
+
+    # Worst device on the top plates over the whole run
+    device, volts = worst_device(load_stress(os.path.join(run_dir, "stress.txt")))
+    print(f"levels: worst device on the top plates is {device}", file=sys.stderr)
+    print(f"x_device_max_v = {volts:.4f}")
     return 0
 
 

@@ -7,6 +7,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 import levels  # noqa: E402
+import stress  # noqa: E402
 
 SCRIPT = Path(__file__).resolve().parents[1] / "scripts" / "levels.py"
 FRACTIONS = [0.0, 0.05, -0.95, 0.7, -0.4, 0.95, -0.05, 0.4, -0.7]
@@ -33,6 +34,8 @@ def write_inputs(path, starts, fractions, vref=1.0):
 
 def write_run(folder, codes, fractions=FRACTIONS, vref=1.0):
     write_inputs(folder / "inputs.txt", levels.starts(), fractions, vref)
+    time = np.linspace(0, 5e-6, 20)
+    np.savetxt(folder / "stress.txt", np.column_stack([time, np.full(20, 0.25)] * len(stress.NODES)))
     (folder / "codes.txt").write_text("".join(f"{done_time(i):.3f} {c}\n" for i, c in enumerate(codes)))
 
 
@@ -118,6 +121,18 @@ def test_short_input_record_fails(tmp_path):
     write_run(tmp_path, ideal_codes())
     lines = (tmp_path / "inputs.txt").read_text().splitlines()
     (tmp_path / "inputs.txt").write_text("\n".join(lines[:100]) + "\n")
+    assert run_script(tmp_path).returncode != 0
+
+
+def test_stress_figure_is_printed(tmp_path):
+    write_run(tmp_path, ideal_codes())
+    values = figures(run_script(tmp_path).stdout)
+    assert values["x_device_max_v"] == pytest.approx(0.0)
+
+
+def test_missing_stress_record_fails(tmp_path):
+    write_run(tmp_path, ideal_codes())
+    (tmp_path / "stress.txt").unlink()
     assert run_script(tmp_path).returncode != 0
 
 

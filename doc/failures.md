@@ -14,6 +14,16 @@ Each entry is a design or bench that did not work, why, and what changed.
 
 **Gate dip below ground.** The gate dipped to -0.10 V as tracking started, through coupling from the discharge enable and the kick, and the XH switch then saw 1.58 V. A slow pull-down in the enable inverter and a slower kick device removed the dip.
 
+## Array and drivers
+
+**Sp4 with its gate at vdd could not settle.** At X = 0.47 to 0.49 V with 1.08 V at -40 C, an NMOS needs about 28 kOhm um, so the T-switch time constant was over 10 ns for any width inside the top-plate capacitance budget. A gate booster now precharges the Sp4 gate to vcm and lifts it with a switched capacitor, which gives about 5 kOhm for the pair.
+
+**The first booster overstressed Sp4 at ff_hot.** Its short precharge left the gate at 1.20 V at ss_cold (the cycle 4 step read 0.42 LSB), while at ff_hot the gate reached 1.42 V with XH dipping to -0.15 V, 1.52 V across Sp4. A longer precharge delay (L = 2 um), a driver vss switch cut from 0.5 to 0.2 um so that XH cannot outrun XL, and a lift held to 0.7 vdd fixed both.
+
+**Interlocked driver too slow to simulate.** The first driver enabled each of its three switches only after the other two had opened, with 42 devices a cell. The 24 drivers were 80% of the devices of the converter, and the typical levels run took 18.5 CPU minutes. A 16-device driver with plain decoding (one inverter for vref, two for vss, a NOR and an inverter for the vcm gate) keeps the switch sizes. The settling chain at ss_cold still passes (0.20, 0.10 and 0.05 LSB for the cycle 4, 5 and 6 steps).
+
+**Bench errors.** The first settle bench read the cycle 6 final value after the reset had begun, and its 20 ps time step made a run take 15 minutes. The first top-plate capacitance reading was skewed by slow drift of X across its 125 ns windows, so the bench now subtracts the drift before each step.
+
 ## Logic
 
 **Logic power of 97 uW.** In the first cut every one of the 40 registers was clocked in every cycle at fast speed, about 1.8 uW each at 32 MHz in OpenSTA with the typical Liberty. The output register and the speed register now sit behind a clock gate that opens once a conversion, the decision register is clocked by the comparator clock (ten cycles of sixteen), and the period counter has a gate that opens at the end of cycle 15. The logic power fell to 65 uW in a co-simulation with the comparator held low.
