@@ -86,7 +86,8 @@ run
 meas tran tfine2 when v(outp)=$half rise=1 from=141n
 meas tran dfine2 find v(dmv) at=tfine2
 let offset2 = dfine2 - 0.05
-let shift = offset2 - $offset
+* the size of the shift, which the model takes with either sign
+let shift = abs(offset2 - $offset)
 
 echo "offset_mv = $offset"
 echo "offset_cm005_mv = $&offset2"

@@ -26,10 +26,14 @@ module sar_logic (
   localparam int L = 4;
   localparam int D = 8;
 
-  // Release of power-down
+  // Release of power-down. The two flops are clocked only while the reset
+  // is held, so that they do not draw clock power in idle cycles.
   logic sync_first, rst_n;
+  logic sync_clk;
 
-  always_ff @(posedge clk or posedge pd)
+  clock_gate sync_gate (.clk(clk), .enable(!rst_n), .gclk(sync_clk));
+
+  always_ff @(posedge sync_clk or posedge pd)
     if (pd) {rst_n, sync_first} <= 2'b00;
     else    {rst_n, sync_first} <= {sync_first, 1'b1};
 
@@ -67,29 +71,31 @@ module sar_logic (
     else if (period != 3'd0) period <= period + 3'd1;
     else                     period <= slow ? 3'd1 : 3'd0;
 
-  // Root clock gate for the conversion registers
+  // Root clock gate for the conversion registers. It opens for the cycle
+  // after the release of power-down, where the registers still hold their
+  // reset values, and for the last idle cycle of slow mode, where sample rises.
   logic gclk;
   logic active_next;
 
-  assign active_next = rst_n && (period_next == 3'd0);
+  assign active_next = sync_first && ((period_next == 3'd0) || (cycle_next == 4'd15 && period == 3'd7));
 
   clock_gate root_gate (.clk(clk), .enable(active_next), .gclk(gclk));
 
   // Comparator clock, cycles 4 to 13 only
   logic compare_next;
 
-  assign compare_next = active_next && (cycle_next >= 4'd4) && (cycle_next <= 4'd13);
+  assign compare_next = (period_next == 3'd0) && (cycle_next >= 4'd4) && (cycle_next <= 4'd13);
 
-  clock_gate compare_gate (.clk(clk), .enable(compare_next), .gclk(cmp_clk));
+  clock_gate compare_gate (.clk(gclk), .enable(compare_next), .gclk(cmp_clk));
 
-  // Sampling switch, falls at the falling edge of cycle 3. It runs on the free
-  // clock, because it must rise in the last idle cycle of slow mode, where the
-  // root gate is still closed.
+  // Sampling switch: rises at the falling edge of the cycle before a
+  // conversion (cycle 15, or cycle 0 after power-down) and falls at the
+  // falling edge of cycle 3.
   logic conversion_next_cycle;
 
   assign conversion_next_cycle = (cycle == 4'd15) && (period_next == 3'd0);
 
-  always_ff @(negedge clk or negedge rst_n)
+  always_ff @(negedge gclk or negedge rst_n)
     if (!rst_n) sample <= 1'b0;
     else        sample <= (period == 3'd0) && (cycle <= 4'd2) || conversion_next_cycle;
 
@@ -131,7 +137,7 @@ module sar_logic (
   // Output code and the speed of the next period, clocked once a conversion
   logic result_clk;
 
-  clock_gate result_gate (.clk(clk), .enable(active_next && (cycle == 4'd13)), .gclk(result_clk));
+  clock_gate result_gate (.clk(gclk), .enable(cycle == 4'd13), .gclk(result_clk));
 
   always_ff @(posedge result_clk or negedge rst_n)
     if (!rst_n) begin

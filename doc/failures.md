@@ -28,6 +28,8 @@ Each entry is a design or bench that did not work, why, and what changed.
 
 **Logic power of 97 uW.** In the first cut every one of the 40 registers was clocked in every cycle at fast speed, about 1.8 uW each at 32 MHz in OpenSTA with the typical Liberty. The output register and the speed register now sit behind a clock gate that opens once a conversion, the decision register is clocked by the comparator clock (ten cycles of sixteen), and the period counter has a gate that opens at the end of cycle 15. The logic power fell to 65 uW in a co-simulation with the comparator held low.
 
+**Logic power of 28 uW in slow mode.** In the 112 idle cycles the two power-down release flops and the sample flop still ran on the free clock, and three clock gates (comparator, output, root) sat on it too. In OpenSTA each free-running flop drew about 2 uW and each gate about 0.6 uW at 32 MHz, and power_slow read 28.67 uW against the limit of 25. The release flops now have their own gate that is open only while the reset is held, the root gate also opens for the last idle cycle so that the sample flop can run on the gated clock, and the comparator and output gates hang off the gated clock. Traces of the old and new logic in an Icarus run of fast and slow conversions, a speed change mid-conversion, a power-down inside a conversion and a short power-down pulse were identical. power_slow at tt then read 23.18 uW (signoff sim, schematic).
+
 ## Benches
 
 **Co-simulation hung.** ngspice waited forever once the Icarus module had an output port wider than 32 bits. The wrapper now splits the outputs into four ports of at most 24 bits, listed in one output vector in the deck.
