@@ -24,7 +24,7 @@ Rinn inn_src vinn 1k
 Xadc vinp vinn vref vcm vdd 0 clk pd speed converter
 
 * The run ends with the window, where the activity record of the logic ends too
-.tran 1n 8093.75n
+.tran 1n 8093.75n uic
 
 .control
 save v(inp_src) v(inn_src) v(vdd) v(vref) v(vcm) i(vdd_src) i(vref_src) i(vcm_src)

@@ -21,7 +21,7 @@ Rinn inn_src vinn 1k
 
 Xadc vinp vinn vref vcm vdd 0 clk pd speed converter
 
-.tran 1n 4130n
+.tran 1n 4130n uic
 
 .control
 save v(xadc.sample) v(xadc.xcore.xpl) v(xadc.xcore.xnl)

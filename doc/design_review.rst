@@ -22,9 +22,10 @@ yet, the row says so, and the part stands in ``signoff/pending``.
      - Serious
      - Cu is a 5.7 um square cap_cmim (about 50 fF). Cx is budgeted under 0.5 Cu
        with the comparator pair no larger than its offset needs.
-     - ``cdac_cap`` (Cx of the array and switches from a simulation) and
-       ``levels`` at 0.95 of full scale. Cx with the sampler and comparator
-       attached and the model's gain from Cx are not built yet.
+     - ``cdac_cap`` (Cx of the array and switches, and of the whole top plate
+       with its samplers and the comparator attached, rows
+       ``array_x_parasitic`` and ``topplate_x_parasitic``) and ``levels`` at
+       0.95 of full scale. The model's gain from Cx is not built yet.
    * - 2
      - One sampler per side tracked the far half of X through Sp4, whose
        resistance peaks near 0.5 V at 1.08 V and -40 C, which costs about 55.8 dB
@@ -57,8 +58,10 @@ yet, the row says so, and the part stands in ``signoff/pending``.
      - Sp4 is a T-switch with a grounded middle, the halves stay apart until the
        next sample, and the comparator sits on XL with its clock stopped.
      - ``sampler_droop`` checks the sampler's devices with XH at +1.47 V and XL
-       at -0.5 V at ff_hot. The stress check of every device on X in the whole
-       converter is not built yet.
+       at -0.5 V at ff_hot (row ``sampler_stress``). ``levels`` prints the
+       worst voltage across every device on X over its conversions (row
+       ``topplate_device_stress`` at ff_hot). The near-Nyquist sine of that
+       check is not run in the whole converter yet, only the eight levels.
    * - 6
      - Decoding sample or Sp3 from a binary counter can glitch at the 7 to 8
        step while Sp2 is closed.
@@ -104,7 +107,10 @@ yet, the row says so, and the part stands in ``signoff/pending``.
      - Minor
      - Common mode 0 to 0.5 V for small inputs, the shift taken for each
        mismatch sample, noise at 0, 0.24 and 0.5 V.
-     - ``comparator`` (30 samples), ``comparator_noise``.
+     - ``comparator`` (30 samples, rows ``comparator_offset`` and
+       ``comparator_shift``), ``comparator_noise`` (row
+       ``comparator_noise_budget``). The shift misses its 1 mV budget and is
+       listed in ``signoff/pending``.
    * - 13
      - Closing Sp5 before Sp3 in reset step 2 draws charge from vcm.
      - Minor

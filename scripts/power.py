@@ -93,6 +93,7 @@ def main(argv):
         raise BenchError("wrong codes in the power window: " + "; ".join(wrong))
 
     print(f"{bench}: running OpenSTA on the logic's activity", file=sys.stderr)
+    print(f"{bench}: note: the logic's figure is of the synthesised netlist, with no clock tree and no wires yet", file=sys.stderr)
     logic_uw = logic_power_w(run_dir, root) * 1e6
     total_uw = sum(pins_uw.values()) + logic_uw
     print(f"logic_uw = {logic_uw:.3f}")

@@ -36,4 +36,6 @@ Each entry is a design or bench that did not work, why, and what changed.
 
 **Figures not read.** A figure printed as `levels.code_error_lsb = ...` was not taken by the sign-off tool, which reads bare names and files them under the bench. The decks and post scripts print bare names, and the inputs reach the post scripts through a wrdata file instead of printed figures.
 
+**No operating point at ff_hot.** The whole-converter decks started from an operating point, which ngspice could not find with the top plates and boosted gates floating. At tt and ss_cold its transient fallback found one, but at ff_hot the levels run stopped at time zero with "Too many iterations without convergence". The four whole-converter decks now start from initial conditions (uic), with the vdd, vref and vcm pins charged and power-down held for the first 50 ns. The typical codes did not change.
+
 **Loose tolerance moved the codes.** With reltol = 1e-3 the whole-converter run was 35% faster, but the code of the first conversion at zero input moved from 511 to 517. The runs keep reltol = 1e-4.
