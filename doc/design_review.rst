@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design by reviewers who worked concrete cases
 through it. Each row gives the failing case they showed, its severity, the fix
 that the design carries, and the run that covers it. Where that run is not built
-yet, the row says so, and the part stands in ``signoff/pending``.
+yet, the row says so, and the part stands in ``signoff/pending``. Rows
+numbered R2 come from a second reading of the plan.
 
 .. list-table::
    :header-rows: 1
@@ -137,6 +138,7 @@ yet, the row says so, and the part stands in ``signoff/pending``.
        is off by about 2.5 LSB while the row stays green.
      - Serious
      - Once the array is drawn, its ``layout`` key makes every deck, levels too,
-       simulate the extracted array. Until then the row stays pending.
-     - ``levels_corners`` stays in ``signoff/pending`` until the drawn array
-       exists.
+       simulate the extracted array. Until then a green ``levels_corners``
+       counts only for the schematic.
+     - Not built yet. The rule and the case stand under ``cdac_layout`` in
+       ``signoff/pending``.

@@ -32,11 +32,29 @@ The speed pin is read in cycle 14 of each conversion and sets whether 112 idle c
 
 ## Results
 
-Each figure names the run that made it. All come from the schematic (no block is drawn yet), at the typical corner (tt, 1.2 V, 27 C) unless a corner is named. The whole `signoff run` prints the full table, and `signoff/pending` lists every row that is not met or not built.
+All figures below come from the schematic, because no block is drawn yet, and from one whole `signoff run signoff/jasmine.toml` as `make check` runs it (named "sign-off run" in the table). The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 85 C). The run prints the full table, and `signoff/pending` lists every row that is not met and every part that is not built. No figure comes from the model or from an extracted layout yet.
 
-| Figure | Value | Run |
-|---|---|---|
-RESULTS
+| Figure | Limit | Value | Corner | Run |
+|---|---|---|---|---|
+| Code error over the eight levels, best-fit gain and offset removed | 2 LSB | 0.44 LSB | tt | sign-off run, levels |
+| Code error over the eight levels, worst corner | 2 LSB | 0.49 LSB | ff_hot | sign-off run, levels (schematic array, not the extracted one that the specification asks for) |
+| Gain error | reported | +1.8 to +2.4% | all | sign-off run, levels |
+| Power, 2 MS/s | 120 uW | 70.4 uW | tt | sign-off run, power_fast |
+| Power, 250 kS/s | 25 uW | 23.1 uW | tt | sign-off run, power_slow |
+| First code after power-down against the third | 1 LSB | 0 LSB | all | sign-off run, wake |
+| Comparator offset, sigma of 30 samples at 0.5 V common mode | 4 mV | 3.0 mV | tt | sign-off run, comparator |
+| Comparator offset shift from 0.5 V to 0.05 V common mode, worst sample | 1 mV | 11.4 mV (missed) | tt | sign-off run, comparator |
+| Comparator noise, estimate from .noise | 350 uV | 320 uV; 400 uV at ff_hot (missed) | tt | sign-off run, comparator_noise |
+| Comparator decision of 1 mV | 12 ns | 9.0 ns | ss_cold | sign-off run, comparator_speed |
+| Sampler tracking error, full-scale sine near Nyquist | 0.1 LSB | 0.19 LSB (missed) | ss_cold | sign-off run, sampler_track |
+| Sampler droop over the ten decisions | 0.25 LSB | 0.24 LSB | ff_hot | sign-off run, sampler_droop |
+| Settling at XL 14 ns after the edge, cycles 4, 5 and 6 | 0.5 LSB | 0.20, 0.10, 0.05 LSB | ss_cold | sign-off run, settle |
+| Undriven top-plate capacitance with samplers and comparator | 0.5 Cu | 0.47 Cu | ff_hot | sign-off run, cdac_cap |
+| Worst voltage across a device on a top plate, eight levels | 1.5 V | 1.48 V | ff_hot | sign-off run, levels |
+
+The logic's share of the power (62.9 uW of the 70.4 uW at 2 MS/s, 22.2 uW of the 23.1 uW at 250 kS/s) is OpenSTA's figure for the synthesised netlist with the activity of the same run. That netlist has no clock tree and no wires yet.
+
+doc/conversion.png shows one typical conversion at 0.7 of full scale, drawn by `make plot` from a `make` run.
 
 ## Use
 
