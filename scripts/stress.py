@@ -32,6 +32,8 @@ DEVICES = {
 def load(path):
     try:
         data = np.loadtxt(path, ndmin=2)
+    except OSError as error:
+        raise BenchError(f"{path}: no node record") from error
     except ValueError as error:
         raise BenchError(f"{path}: unreadable node record") from error
     if data.shape[1] != 2 * len(NODES) or data.shape[0] < 2:

@@ -62,3 +62,8 @@ def test_garbled_record_fails(tmp_path):
     (tmp_path / "stress.txt").write_text("0 0.5 garbage\n")
     with pytest.raises(BenchError):
         stress.load(tmp_path / "stress.txt")
+
+
+def test_missing_record_fails(tmp_path):
+    with pytest.raises(BenchError):
+        stress.load(tmp_path / "stress.txt")
