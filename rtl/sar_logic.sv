@@ -26,78 +26,73 @@ module sar_logic (
   localparam int L = 4;
   localparam int D = 8;
 
-  // Release of power-down. The two flops are clocked only while the reset
-  // is held, so that they do not draw clock power in idle cycles.
+  // Release of power-down. The two flops run on the root clock, which the
+  // root gate passes while the reset is held and pd is low.
   logic sync_first, rst_n;
-  logic sync_clk;
+  logic gclk;
 
-  clock_gate sync_gate (.clk(clk), .enable(!rst_n), .gclk(sync_clk));
-
-  always_ff @(posedge sync_clk or posedge pd)
+  always_ff @(posedge gclk or posedge pd)
     if (pd) {rst_n, sync_first} <= 2'b00;
     else    {rst_n, sync_first} <= {sync_first, 1'b1};
 
-  // Cycle and period counters, the only registers clocked in idle cycles
+  // Cycle counter on the root clock. It holds 15 through the idle cycles of
+  // slow mode, and again for the one cycle that wakes the root clock.
   logic [3:0] cycle;
-  logic [2:0] period;
-  logic       slow;
   logic [3:0] cycle_next;
-  logic [2:0] period_next;
+  logic       slow;
+  logic       resting;
 
-  assign cycle_next = cycle + 4'd1;
+  assign cycle_next = resting ? cycle : cycle + 4'd1;
 
-  always_comb begin
-    period_next = period;
-    if (cycle == 4'd15) begin
-      if (period != 3'd0)
-        period_next = period + 3'd1;
-      else if (slow)
-        period_next = 3'd1;
-    end
-  end
-
-  always_ff @(posedge clk or negedge rst_n)
+  always_ff @(posedge gclk or negedge rst_n)
     if (!rst_n) cycle <= 4'd0;
     else        cycle <= cycle_next;
 
-  // The period counter is clocked only at the end of cycle 15, so its input
-  // does not look at the cycle counter, which moves on the same edge.
-  logic period_clk;
+  // Rest after each conversion in slow mode, from cycle 15 to the wake edge
+  always_ff @(posedge gclk or negedge rst_n)
+    if (!rst_n)       resting <= 1'b0;
+    else if (resting) resting <= 1'b0;
+    else              resting <= slow && (cycle_next == 4'd15);
 
-  clock_gate period_gate (.clk(clk), .enable(cycle == 4'd15), .gclk(period_clk));
+  // Idle counter, a ripple divider that is cleared outside the rest. Only its
+  // first stage sees the 32 MHz clock. It counts the 111 idle cycles after
+  // cycle 15, and the wake cycle that follows repeats cycle 15 with sample rising.
+  logic [6:0] rest_count;
+  logic       wake;
 
-  always_ff @(posedge period_clk or negedge rst_n)
-    if (!rst_n)              period <= 3'd0;
-    else if (period != 3'd0) period <= period + 3'd1;
-    else                     period <= slow ? 3'd1 : 3'd0;
+  always_ff @(posedge clk or negedge resting)
+    if (!resting) rest_count[0] <= 1'b0;
+    else          rest_count[0] <= !rest_count[0];
 
-  // Root clock gate for the conversion registers. It opens for the cycle
-  // after the release of power-down, where the registers still hold their
-  // reset values, and for the last idle cycle of slow mode, where sample rises.
-  logic gclk;
+  for (genvar stage = 1; stage < 7; stage++) begin : rest_divider
+    always_ff @(negedge rest_count[stage-1] or negedge resting)
+      if (!resting) rest_count[stage] <= 1'b0;
+      else          rest_count[stage] <= !rest_count[stage];
+  end
+
+  // The ripple settles within the high phase, while the gate's latch is shut.
+  assign wake = (rest_count == 7'd111);
+
+  // Root clock gate. pd gates it off, so nothing but the gate toggles in power-down.
   logic active_next;
 
-  assign active_next = sync_first && ((period_next == 3'd0) || (cycle_next == 4'd15 && period == 3'd7));
+  assign active_next = rst_n ? (!resting || wake) : !pd;
 
   clock_gate root_gate (.clk(clk), .enable(active_next), .gclk(gclk));
 
   // Comparator clock, cycles 4 to 13 only
   logic compare_next;
 
-  assign compare_next = (period_next == 3'd0) && (cycle_next >= 4'd4) && (cycle_next <= 4'd13);
+  assign compare_next = (cycle_next >= 4'd4) && (cycle_next <= 4'd13);
 
   clock_gate compare_gate (.clk(gclk), .enable(compare_next), .gclk(cmp_clk));
 
   // Sampling switch: rises at the falling edge of the cycle before a
-  // conversion (cycle 15, or cycle 0 after power-down) and falls at the
-  // falling edge of cycle 3.
-  logic conversion_next_cycle;
-
-  assign conversion_next_cycle = (cycle == 4'd15) && (period_next == 3'd0);
-
+  // conversion (cycle 15 outside the rest, or cycle 0 after power-down) and
+  // falls at the falling edge of cycle 3.
   always_ff @(negedge gclk or negedge rst_n)
     if (!rst_n) sample <= 1'b0;
-    else        sample <= (period == 3'd0) && (cycle <= 4'd2) || conversion_next_cycle;
+    else        sample <= (cycle <= 4'd2) || (cycle == 4'd15 && !resting);
 
   // Top-plate switches on falling edges
   always_ff @(negedge gclk or negedge rst_n)
@@ -148,9 +143,10 @@ module sar_logic (
       slow <= !speed;
     end
 
-  always_ff @(posedge gclk or negedge rst_n)
+  // done rises half a cycle after code changes, so either edge of done finds code settled
+  always_ff @(negedge gclk or negedge rst_n)
     if (!rst_n) done <= 1'b0;
-    else        done <= (cycle == 4'd13);
+    else        done <= (cycle == 4'd14);
 
   // Bottom-plate levels from the decisions so far
   logic       msb;

@@ -3,8 +3,8 @@
 import re
 
 CLOCK_NS = 31.25
-DONE_CYCLE = 14
-DONE_TOLERANCE_NS = 20.0
+DONE_CYCLE = 14.5
+DONE_TOLERANCE_NS = 5.0
 SAMPLE_OFFSET_NS = 109.375
 LSB_PER_VOLT_AT_1V = 512.0
 
@@ -50,7 +50,7 @@ def read_codes(code_text, starts_ns):
         matches = [index for index, start in enumerate(starts_ns)
                    if abs(time_ns - done_time(start)) <= DONE_TOLERANCE_NS]
         if not matches:
-            continue
+            raise BenchError(f"done at {time_ns} ns belongs to no conversion")
         index = matches[0]
         if codes[index] is not None:
             raise BenchError(f"two codes for conversion {index}")

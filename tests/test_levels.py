@@ -14,7 +14,7 @@ FRACTIONS = [0.0, 0.05, -0.95, 0.7, -0.4, 0.95, -0.05, 0.4, -0.7]
 
 
 def done_time(index):
-    return levels.FIRST_START_NS + 14 * 31.25 + index * levels.PERIOD_NS + 1.0
+    return levels.FIRST_START_NS + 14.5 * 31.25 + index * levels.PERIOD_NS + 1.0
 
 
 def write_inputs(path, starts, fractions, vref=1.0):
@@ -105,6 +105,22 @@ def test_code_at_wrong_time_fails(tmp_path):
     lines = (tmp_path / "codes.txt").read_text().splitlines()
     time_ns, code = lines[3].split()
     lines[3] = f"{float(time_ns) + 200.0:.3f} {code}"
+    (tmp_path / "codes.txt").write_text("\n".join(lines) + "\n")
+    assert run_script(tmp_path).returncode != 0
+
+
+def test_extra_done_pulse_fails(tmp_path):
+    write_run(tmp_path, ideal_codes())
+    with open(tmp_path / "codes.txt", "a") as handle:
+        handle.write(f"{done_time(2) + 250.0:.3f} 512\n")
+    assert run_script(tmp_path).returncode != 0
+
+
+def test_done_half_a_cycle_early_fails(tmp_path):
+    write_run(tmp_path, ideal_codes())
+    lines = (tmp_path / "codes.txt").read_text().splitlines()
+    time_ns, code = lines[4].split()
+    lines[4] = f"{float(time_ns) - 15.625:.3f} {code}"
     (tmp_path / "codes.txt").write_text("\n".join(lines) + "\n")
     assert run_script(tmp_path).returncode != 0
 

@@ -63,7 +63,7 @@ def write_run(folder, bench="power_fast", codes=(563, 666, 204, 588, 281), with_
     starts = [93.75 + k * period for k in range(len(codes))]
     write_inputs(folder / "inputs.txt", starts, inputs)
     (folder / "codes.txt").write_text(
-        "".join(f"{93.75 + k * period + 437.5 + 1:.3f} {c}\n" for k, c in enumerate(codes)))
+        "".join(f"{93.75 + k * period + 453.125 + 1:.3f} {c}\n" for k, c in enumerate(codes)))
     if with_vcd:
         (folder / "sar_logic.vcd").write_text("")
 

@@ -13,7 +13,7 @@ SCRIPT = Path(__file__).resolve().parents[1] / "scripts" / "wake.py"
 
 def write_codes(folder, codes):
     starts = [wake.BEFORE_START_NS] + [wake.AFTER_START_NS + k * wake.PERIOD_NS for k in range(3)]
-    (folder / "codes.txt").write_text("".join(f"{s + 437.5 + 1:.3f} {c}\n" for s, c in zip(starts, codes)))
+    (folder / "codes.txt").write_text("".join(f"{s + 453.125 + 1:.3f} {c}\n" for s, c in zip(starts, codes)))
 
 
 def run_script(folder):
