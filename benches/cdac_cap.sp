@@ -70,55 +70,87 @@ Xfull xh_full xl_full h0 h1 h2 h3 l0 l1 l2 l3 d0 d1 d2 d3 sp2 sp3 sp4 sp5 vcm vd
 .tran 200p {tend}
 
 .control
-run
+set cx_list = ( )
+set cy_list = ( )
+set topplate_list = ( )
+set level_list = ( )
 
-* Take each response 20 ns after its step, less the drift over the 21 ns before it
-let ta0 = tx - 22n
-let ta1 = tx - 1n
-let ta2 = tx + 20n
-let tb0 = tdn - 22n
-let tb1 = tdn - 1n
-let tb2 = tdn + 20n
-meas tran xa0 find v(xl) at=$&ta0
-meas tran xa1 find v(xl) at=$&ta1
-meas tran xa2 find v(xl) at=$&ta2
-meas tran ya0 find v(xarray.y) at=$&ta0
-meas tran ya1 find v(xarray.y) at=$&ta1
-meas tran ya2 find v(xarray.y) at=$&ta2
-meas tran xb0 find v(xl) at=$&tb0
-meas tran xb1 find v(xl) at=$&tb1
-meas tran xb2 find v(xl) at=$&tb2
-meas tran yb0 find v(xarray.y) at=$&tb0
-meas tran yb1 find v(xarray.y) at=$&tb1
-meas tran yb2 find v(xarray.y) at=$&tb2
-let dxa = xa2 - 2 * xa1 + xa0
-let dya = ya2 - 2 * ya1 + ya0
-let dxb = xb2 - 2 * xb1 + xb0
-let dyb = yb2 - 2 * yb1 + yb0
+* Sample X near 0.3 V, then near 0 V, where the junctions on X are largest
+foreach level 0.3 0
+  alterparam vin = $level
+  reset
+  run
 
-* Solve the charge balance of X (with B) and Y
-* The bridge is one unit, so a step on the Y plates moves Y by 17 + Cx/Cu times X,
-* and a step on the X plates moves X by 16 + Cy/Cu times Y, whatever Cu is at the corner.
-let cx_over_cu = dyb / dxb - 17
-let cy_over_cu = dxa / dya - 16
-let gain_x = dxa / vstep
-let drift = (xb1 - xb0) / 21n
+  * Take each response 20 ns after its step, less the drift over the 21 ns before it
+  let ta0 = tx - 22n
+  let ta1 = tx - 1n
+  let ta2 = tx + 20n
+  let tb0 = tdn - 22n
+  let tb1 = tdn - 1n
+  let tb2 = tdn + 20n
+  meas tran xa0 find v(xl) at=$&ta0
+  meas tran xa1 find v(xl) at=$&ta1
+  meas tran xa2 find v(xl) at=$&ta2
+  meas tran ya0 find v(xarray.y) at=$&ta0
+  meas tran ya1 find v(xarray.y) at=$&ta1
+  meas tran ya2 find v(xarray.y) at=$&ta2
+  meas tran xb0 find v(xl) at=$&tb0
+  meas tran xb1 find v(xl) at=$&tb1
+  meas tran xb2 find v(xl) at=$&tb2
+  meas tran yb0 find v(xarray.y) at=$&tb0
+  meas tran yb1 find v(xarray.y) at=$&tb1
+  meas tran yb2 find v(xarray.y) at=$&tb2
+  let dxa = xa2 - 2 * xa1 + xa0
+  let dya = ya2 - 2 * ya1 + ya0
+  let dxb = xb2 - 2 * xb1 + xb0
+  let dyb = yb2 - 2 * yb1 + yb0
+
+  * Solve the charge balance of X (with B) and Y
+  * The bridge is one unit, so a step on the Y plates moves Y by 17 + Cx/Cu times X,
+  * and a step on the X plates moves X by 16 + Cy/Cu times Y, whatever Cu is at the corner.
+  let cx_over_cu = dyb / dxb - 17
+  let cy_over_cu = dxa / dya - 16
+  let gain_x = dxa / vstep
+  let drift = (xb1 - xb0) / 21n
+
+  * The same for the top plate with its sampler and comparator
+  meas tran fxb0 find v(xl_full) at=$&tb0
+  meas tran fxb1 find v(xl_full) at=$&tb1
+  meas tran fxb2 find v(xl_full) at=$&tb2
+  meas tran fyb0 find v(xfull.y) at=$&tb0
+  meas tran fyb1 find v(xfull.y) at=$&tb1
+  meas tran fyb2 find v(xfull.y) at=$&tb2
+  let fdxb = fxb2 - 2 * fxb1 + fxb0
+  let fdyb = fyb2 - 2 * fyb1 + fyb0
+  let topplate_cx_over_cu = fdyb / fdxb - 17
+  set cx_list = ( $cx_list $&cx_over_cu )
+  set cy_list = ( $cy_list $&cy_over_cu )
+  set topplate_list = ( $topplate_list $&topplate_cx_over_cu )
+  set level_list = ( $level_list $&fxb1 )
+end
+
+* Judge the larger of the two levels
+compose cx_values values $cx_list
+compose cy_values values $cy_list
+compose topplate_values values $topplate_list
+let cx_over_cu = vecmax(cx_values)
+let cy_over_cu = vecmax(cy_values)
+let topplate_cx_over_cu = vecmax(topplate_values)
 echo "cx_over_cu = $&cx_over_cu"
-
-* The same for the top plate with its sampler and comparator
-meas tran fxb0 find v(xl_full) at=$&tb0
-meas tran fxb1 find v(xl_full) at=$&tb1
-meas tran fxb2 find v(xl_full) at=$&tb2
-meas tran fyb0 find v(xfull.y) at=$&tb0
-meas tran fyb1 find v(xfull.y) at=$&tb1
-meas tran fyb2 find v(xfull.y) at=$&tb2
-let fdxb = fxb2 - 2 * fxb1 + fxb0
-let fdyb = fyb2 - 2 * fyb1 + fyb0
-let topplate_cx_over_cu = fdyb / fdxb - 17
-echo "topplate_cx_over_cu = $&topplate_cx_over_cu"
 echo "cy_over_cu = $&cy_over_cu"
-echo "x_plate_gain = $&gain_x"
-echo "x_level_v = $&xa1"
-echo "x_drift_v_per_s = $&drift"
+echo "topplate_cx_over_cu = $&topplate_cx_over_cu"
+compose level_values values $level_list
+let cx_high = cx_values[0]
+let cx_low = cx_values[1]
+let topplate_high = topplate_values[0]
+let topplate_low = topplate_values[1]
+let level_high = level_values[0]
+let level_low = level_values[1]
+echo "cx_high_over_cu = $&cx_high"
+echo "cx_low_over_cu = $&cx_low"
+echo "topplate_cx_high_over_cu = $&topplate_high"
+echo "topplate_cx_low_over_cu = $&topplate_low"
+echo "x_level_high_v = $&level_high"
+echo "x_level_low_v = $&level_low"
 .endc
 .end

@@ -19,6 +19,8 @@ Capacitor array settling through its drivers
 .csparam hold={hold}
 .csparam treset={treset}
 .csparam tend={tend}
+.csparam vref_level={vref}
+.csparam vcm_level={vcm}
 
 * supplies
 Vsupply vdd_source 0 {vdd}
@@ -107,6 +109,12 @@ Xn_d3 low low nd3 vref vcm vdd 0 dac_driver
 .control
 run
 
+* Read the level before each step
+let before4 = t4 - 1n
+let before5 = t5 - 1n
+meas tran x4_before find v(xpl) at=$&before4
+meas tran x5_before find v(xnl) at=$&before5
+
 * Read each step 14 ns after its edge and at the end of its hold
 let at4 = t4 + 14n
 let end4 = t4 + hold - 1n
@@ -127,6 +135,22 @@ let step6 = abs(x6 - x6_final) / 1.953e-3
 echo "step4_lsb = $&step4"
 echo "step5_lsb = $&step5"
 echo "step6_lsb = $&step6"
+
+* Expected step sizes from charge conservation, in units of Cu with no parasitics.
+* At cycle 4 the bridge joins XL as H0-H3 fall, which loads X with 16 Cu and the
+* bridge in series with 15 Cu on Y, so the joined node holds 16 + 15/16 = 271/16 Cu.
+let expect4 = (256*x4_before - 128*vref_level)/271 - x4_before
+let expect5 = -8*(vref_level - vcm_level)*16/271
+let expect6 = 4*(vref_level - vcm_level)*16/271
+let error4 = 100*abs((x4_final - x4_before)/expect4 - 1)
+let error5 = 100*abs((x5_final - x5_before)/expect5 - 1)
+let error6 = 100*abs((x6_final - x5_final)/expect6 - 1)
+compose level_errors values $&error4 $&error5 $&error6
+let level_error = vecmax(level_errors)
+echo "level4_error_pct = $&error4"
+echo "level5_error_pct = $&error5"
+echo "level6_error_pct = $&error6"
+echo "level_error_pct = $&level_error"
 echo "x4_final_v = $&x4_final"
 echo "x5_final_v = $&x5_final"
 echo "x6_final_v = $&x6_final"

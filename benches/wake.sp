@@ -7,9 +7,10 @@ Whole converter, first conversions after power-down
 * Logic netlist
 .model sar_logic_netlist d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/sar_cosim.vvp"]
 
-* One conversion, power-down from 600 ns to 2600 ns, then three conversions.
-* After the release the first conversion starts at 2656.25 ns.
-Vpd pd 0 pwl(0 {vdd} 50n {vdd} 50.5n 0 600n 0 600.5n {vdd} 2600n {vdd} 2600.5n 0)
+* One conversion, then power-down from 850 ns, in cycle 8 of the second conversion,
+* which leaves X at its reset extremes. After the release at 2600 ns the first
+* conversion starts at 2656.25 ns and samples for three cycles, not four.
+Vpd pd 0 pwl(0 {vdd} 50n {vdd} 50.5n 0 850n 0 850.5n {vdd} 2600n {vdd} 2600.5n 0)
 Vspeed speed 0 {vdd}
 
 * One input level throughout, 0.61 of full scale
@@ -24,8 +25,12 @@ Xadc vinp vinn vref vcm vdd 0 clk pd speed converter
 .tran 1n 4130n uic
 
 .control
-save v(xadc.sample) v(xadc.xcore.xpl) v(xadc.xcore.xnl)
+save v(xadc.sample) v(xadc.xcore.xph) v(xadc.xcore.xpl) v(xadc.xcore.xnl)
 run
+
+* Report the top plates just before the release
+meas tran pd_xph_v find v(xadc.xcore.xph) at=2590n
+meas tran pd_xpl_v find v(xadc.xcore.xpl) at=2590n
 .endc
 
 .end
