@@ -1,6 +1,6 @@
 # jasmine
 
-jasmine is a 10-bit differential SAR ADC macro for a microcontroller on IHP SG13G2. It converts at 2 MS/s or 250 kS/s from a 1.2 V core supply and a 32 MHz clock, with 16 clock cycles a conversion, and a power-down pin that stops it between samples. It uses split-capacitor monotonic switching with a one-unit bridge and top-plate sampling, after "Energy-efficient split-capacitor switching scheme with a unit bridge capacitor for SAR ADCs". Each side has 32 unit capacitors, so the first decision costs no switching energy and each later cycle switches one side only.
+jasmine is a 10-bit differential SAR ADC macro for a microcontroller on IHP SG13G2. It converts at 2 MS/s or 250 kS/s from a 1.2 V core supply and a 32 MHz clock, with 16 clock cycles a conversion, and a power-down pin that stops it between samples. It uses split-capacitor monotonic switching with a one-unit bridge and top-plate sampling, after "Energy-efficient split-capacitor switching scheme with a unit bridge capacitor for SAR ADCs". Each side has 32 unit capacitors. The input is sampled on the top plates, so the first decision is taken on the sampled charge without switching any capacitor, and each later cycle switches one side only.
 
 Every analog block is a hand-written SPICE subcircuit of sg13_lv devices and cap_cmim capacitors, and no block draws static bias current. The conversion control is SystemVerilog, synthesised to sg13g2_stdcell and co-simulated with the transistors through ngspice's d_cosim.
 
