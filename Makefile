@@ -10,7 +10,7 @@ COSIM    := build/cosim/sar_cosim.vvp
 PYTHON   ?= python3
 export TMPDIR := /tmp
 
-.PHONY: all build check test signoff plot clean
+.PHONY: all build check test signoff plot clean crossings levels-seeds
 
 all: build
 	signoff sim signoff/jasmine.toml levels --corner tt
@@ -40,6 +40,18 @@ signoff: build
 	signoff run signoff/jasmine.toml
 
 check: test signoff
+
+# Run each block's shortest bench at the crossings and write doc/crossings.md
+# A missed row is recorded in the report, so the run's own exit status is not fatal here.
+crossings: build
+	-signoff sim crossings/jasmine_crossings.toml comparator_speed sampler_track settle cdac_cap -j 4 --out build/crossings
+	$(PYTHON) scripts/crossings.py crossings/jasmine_crossings.toml build/crossings doc/crossings.md
+
+# Run the whole converter over more mismatch samples and write doc/levels_mismatch.md
+SEEDS ?= 11
+levels-seeds: build
+	-signoff sim signoff/jasmine.toml levels --corner tt --samples $(SEEDS) -j 4 --out build/levels_seeds
+	$(PYTHON) scripts/seeds.py build/levels_seeds signoff/jasmine.toml doc/levels_mismatch.md
 
 clean:
 	rm -rf build

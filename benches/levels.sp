@@ -31,7 +31,9 @@ Rinn inn_src vinn 1k
 
 Xadc vinp vinn vref vcm vdd 0 clk pd speed converter
 
-.tran 1n 4560n uic
+* Limit the step to 0.5 ns. With 1 ns the integrator can step into the comparator's regeneration
+* and then fail to converge at any shorter step (timestep too small).
+.tran 1n 4560n 0 0.5n uic
 
 .control
 save v(vinp) v(vinn) v(xadc.xcore.xsample_ph.gate) v(xadc.xcore.xsample_pl.gate) v(xadc.xcore.xsample_nh.gate) v(xadc.xcore.xsample_nl.gate) v(xadc.xcore.xcdac_p.b) v(xadc.xcore.xcdac_p.g2) v(xadc.xcore.xcdac_p.g4) v(xadc.xcore.xcdac_p.mid) v(xadc.xcore.xcdac_n.b) v(xadc.xcore.xcdac_n.g2) v(xadc.xcore.xcdac_n.g4) v(xadc.xcore.xcdac_n.mid) v(xadc.xcore.xcompare.p) v(xadc.xcore.xcompare.q) v(xadc.xcore.xcompare.tail)

@@ -24,7 +24,9 @@ Rinn inn_src vinn 1k
 Xadc vinp vinn vref vcm vdd 0 clk pd speed converter
 
 * The run ends with the window, where the activity record of the logic ends too
-.tran 1n 8093.75n uic
+* Limit the step to 0.5 ns. With 1 ns the integrator can step into the comparator's regeneration
+* and then fail to converge at any shorter step (timestep too small).
+.tran 1n 8093.75n 0 0.5n uic
 
 .control
 save v(inp_src) v(inn_src) v(vdd) v(vref) v(vcm) i(vdd_src) i(vref_src) i(vcm_src)

@@ -22,7 +22,9 @@ Rinn inn_src vinn 1k
 
 Xadc vinp vinn vref vcm vdd 0 clk pd speed converter
 
-.tran 1n 4130n uic
+* Limit the step to 0.5 ns. With 1 ns the integrator can step into the comparator's regeneration
+* and then fail to converge at any shorter step (timestep too small).
+.tran 1n 4130n 0 0.5n uic
 
 .control
 save v(xadc.sample) v(xadc.xcore.xph) v(xadc.xcore.xpl) v(xadc.xcore.xnl)

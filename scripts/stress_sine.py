@@ -1,0 +1,51 @@
+#!/usr/bin/env python3
+"""Worst device voltage on the top plates with a full-scale sine near Nyquist."""
+
+import os
+import sys
+
+from conversions import SAMPLE_OFFSET_NS, BenchError, ideal_code, read_codes, read_inputs
+from stress import load as load_stress, worst_device
+
+CONVERSIONS = 5
+FIRST_START_NS = 93.75
+PERIOD_NS = 500.0
+
+
+def starts():
+    return [FIRST_START_NS + index * PERIOD_NS for index in range(CONVERSIONS)]
+
+
+def main(argv):
+    run_dir = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR")
+    vref_text = os.environ.get("SIGNOFF_VREF")
+    if not run_dir or not vref_text:
+        raise BenchError("SIGNOFF_DIR and SIGNOFF_VREF must be set")
+    vref = float(vref_text)
+
+    # Check that every conversion finished, so the record holds the whole swing
+    print(f"stress_sine: reading {run_dir}", file=sys.stderr)
+    with open(os.path.join(run_dir, "codes.txt")) as handle:
+        codes = read_codes(handle.read(), starts())
+    inputs = read_inputs(os.path.join(run_dir, "inputs.txt"), [t + SAMPLE_OFFSET_NS for t in starts()])
+    worst_code_error = 0
+    for index, (code, value) in enumerate(zip(codes, inputs)):
+        error = code - ideal_code(value, vref)
+        worst_code_error = max(worst_code_error, abs(error))
+        print(f"stress_sine: conversion {index} input {value:+.4f} V code {code} ({error:+d} from ideal)",
+              file=sys.stderr)
+    print(f"code_deviation_lsb = {worst_code_error}")
+
+    # Worst device on the top plates over the whole run
+    device, volts = worst_device(load_stress(os.path.join(run_dir, "stress.txt")))
+    print(f"stress_sine: worst device on the top plates is {device}", file=sys.stderr)
+    print(f"device_max_v = {volts:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main(sys.argv))
+    except (BenchError, OSError, ValueError) as error:
+        print(f"stress_sine: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -26,9 +26,11 @@ Every analog block is a hand-written SPICE subcircuit of sg13_lv devices and cap
 | speed | in | 1 selects 2 MS/s, 0 selects 250 kS/s |
 | pd | in | 1 powers the converter down and clears code and done |
 | code[9:0] | out | Offset binary, 512 at zero differential input |
-| done | out | High for one clock period when a new code is on code[9:0] |
+| done | out | High for one clock period, rising half a clock period after code[9:0] takes the new code |
 
 The speed pin is read in cycle 14 of each conversion and sets whether 112 idle cycles follow it. Power-down is asserted asynchronously and released through two flip-flops. The sequencer then starts at cycle 0, and the first done comes 16 clock cycles after pd falls.
+
+code[9:0] changes on a rising clock edge in cycle 14 and done rises on the falling edge that follows, so you can latch code on the rising edge of done, or on any clock edge while done is high. code holds until the next conversion's cycle 14 (or until pd).
 
 ## Results
 
