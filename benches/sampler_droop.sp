@@ -19,6 +19,11 @@ xlow0 in0 out_low0 sample vdd 0 sampler
 xhigh1 in1 out_high1 sample vdd 0 sampler
 xlow1 in1 out_low1 sample vdd 0 sampler
 
+* a fifth sampler held open, whose output is stepped by 20 mV at 300 ns
+vprobe_sample probe_sample 0 0
+vprobe probe_out 0 pwl(0 0 300n 0 310n 20m)
+xprobe 0 probe_out probe_sample vdd 0 sampler
+
 * bottom plate steps
 * The first step at the first decision moves the held value to 0.5 V (input 0) or 0.25 V
 * (input 1). The second, at reset step 1, pushes the high halves to 1.47 V and the low
@@ -69,8 +74,12 @@ xcl17 out_low1 bottom_low1 cap_cmim w=5.7u l=5.7u
 xcl18 out_low1 bottom_low1 cap_cmim w=5.7u l=5.7u
 ccomparator1 out_low1 0 10f
 
+* Start from a charged supply and skip the operating point, which finds no
+* solution with the top plates floating. Every sampler settles long before 500 ns.
+.ic v(vdd)={vdd}
+
 .control
-tran 0.05n 1.5u 0 0.5n
+tran 0.05n 1.5u 0 0.5n uic
 
 * droop from just after the first step to just before reset, over the ten decisions
 meas tran start_high0 find v(out_high0) at=630n
@@ -90,6 +99,12 @@ let change = abs(end_low1 - start_low1)
 let droop = (droop + change + abs(droop - change))/2
 let droop_lsb = droop/1.953125m
 echo "droop_lsb = $&droop_lsb"
+
+* output capacitance of the open sampler at 0 V, less the leakage over an equal time before
+meas tran charge_before integ i(vprobe) from=250n to=300n
+meas tran charge_after integ i(vprobe) from=300n to=350n
+let out_cap_ff = 1e15*(charge_before - charge_after)/20m
+echo "out_cap_ff = $&out_cap_ff"
 
 * reset levels reached
 meas tran reset_high0 max v(out_high0) from=954n to=999n
@@ -152,6 +167,10 @@ foreach pair 0 1
     let across = (abs(v({$inst}.discharge)-v({$inst}.gate_low))+abs(v({$inst}.gate_low)-n_vss)+abs(v({$inst}.discharge)-n_vss))/2
     let peak = (peak+across+abs(peak-across))/2
     let across = (abs(n_out-v({$inst}.gate))+abs(v({$inst}.gate)-n_in)+abs(n_out-n_in))/2
+    let peak = (peak+across+abs(peak-across))/2
+    let across = (abs(n_in-v({$inst}.gate))+abs(v({$inst}.gate)-v({$inst}.body))+abs(n_in-v({$inst}.body)))/2
+    let peak = (peak+across+abs(peak-across))/2
+    let across = (abs(v({$inst}.body)-v({$inst}.bottom_n))+abs(v({$inst}.bottom_n)-n_vss)+abs(v({$inst}.body)-n_vss))/2
     let peak = (peak+across+abs(peak-across))/2
     let instance_peak = vecmax(peak)
     echo "$inst worst device voltage $&instance_peak V"

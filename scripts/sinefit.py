@@ -7,11 +7,12 @@ import sys
 import numpy as np
 
 LSB = 2.0 * 1.0 / 1024
-FILES = ("held_high.txt", "held_low.txt")
+SIDES = ("p_high", "p_low", "n_high", "n_low")
+PAIRS = (("p_high", "n_high"), ("p_low", "n_low"))
 
 
 def read_held(path):
-    """Return the held values of a 'time held' table, in file order."""
+    """Return the sample times and held values of a 'time held' table, in file order."""
     with open(path) as handle:
         header = handle.readline().split()
         if header != ["time", "held"]:
@@ -19,10 +20,13 @@ def read_held(path):
         rows = [line.split() for line in handle if line.strip()]
     if any(len(row) != 2 for row in rows):
         raise ValueError(f"{path}: every row needs a time and a value")
-    values = np.array([float(row[1]) for row in rows])
-    if len(values) < 16 or not np.all(np.isfinite(values)):
+    table = np.array([[float(text) for text in row] for row in rows]).reshape(-1, 2)
+    times, values = table[:, 0], table[:, 1]
+    if len(values) < 16 or not np.all(np.isfinite(table)):
         raise ValueError(f"{path}: needs at least 16 finite samples, got {len(values)}")
-    return values
+    if np.any(np.diff(times) <= 0):
+        raise ValueError(f"{path}: sample times must increase")
+    return times, values
 
 
 def tone_bin(values):
@@ -50,13 +54,30 @@ def worst_error_lsb(values):
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
+
+    # Read every side, all read at the same times
+    records = {side: read_held(os.path.join(folder, f"held_{side}.txt")) for side in SIDES}
+    times = [record[0] for record in records.values()]
+    if any(len(other) != len(times[0]) or not np.allclose(other, times[0], rtol=0, atol=1e-12)
+           for other in times[1:]):
+        raise ValueError("the sides were not read at the same times")
+
+    # Fit each side alone
     worst = 0.0
-    for name in FILES:
-        values = read_held(os.path.join(folder, name))
+    for side, (_, values) in records.items():
         error = worst_error_lsb(values)
-        print(f"{name}: {len(values)} samples, tone in bin {tone_bin(values)}, worst error {error:.4f} LSB")
+        print(f"{side}: {len(values)} samples, tone in bin {tone_bin(values)}, worst error {error:.4f} LSB")
         worst = max(worst, error)
+
+    # Fit the difference of each half pair
+    worst_differential = 0.0
+    for positive, negative in PAIRS:
+        error = worst_error_lsb(records[positive][1] - records[negative][1])
+        print(f"{positive} less {negative}: worst error {error:.4f} LSB")
+        worst_differential = max(worst_differential, error)
+
     print(f"error_lsb = {worst:.4f}")
+    print(f"error_differential_lsb = {worst_differential:.4f}")
 
 
 if __name__ == "__main__":
