@@ -142,3 +142,55 @@ numbered R2 come from a second reading of the plan.
        counts only for the schematic.
      - Not built yet. The rule and the case stand under ``cdac_layout`` in
        ``signoff/pending``.
+   * - R3.2
+     - ``power_slow`` read 23.1 of 25 uW on a figure that left out the
+       ungated clock net and the loads of the 54 logic outputs, and the logic
+       drew about 16.4 uW in the idle cycles alone.
+     - Serious
+     - A 7-bit ripple divider times the 112 idle cycles, so only its first
+       stage sees 32 MHz, and the cycle counter holds while it rests.
+       ``synth/power.tcl`` loads every output with the gate charge of the
+       analog pin it drives plus a wiring estimate. The decision enables stay
+       decoded from the cycle counter, which is frozen in idle cycles, because
+       decoding them from ``step`` would race the falling edge of the
+       comparator clock, which lags the gated clock through its gate.
+     - ``power_slow`` (16.5 uW at tt, schematic). The clock port net (about
+       4 fF, 0.2 uW) is not counted by OpenSTA, which takes the clock as
+       ideal. The routed clock tree is not built yet (``flow`` in
+       ``signoff/pending``).
+   * - R3.4
+     - The settle bench compared each step with its own value 141 ns later, so
+       a vcm switch that never conducts would read 0 LSB.
+     - Minor
+     - Each step is also judged against its size from charge conservation.
+     - ``settle`` (row ``settle_levels``).
+   * - R3.5
+     - ``read_codes`` skipped a done pulse at an unexpected time.
+     - Minor
+     - Any done that belongs to no conversion fails the bench.
+     - ``tests/test_levels.py`` (an extra done pulse and a done half a cycle
+       early both fail).
+   * - R3.6
+     - ``cdac_cap`` read Cx near 0.28 V only, while the junctions are largest
+       near 0 V.
+     - Minor
+     - Cx is read at both levels and the larger is judged.
+     - ``cdac_cap`` (rows ``array_x_parasitic`` and
+       ``topplate_x_parasitic``).
+   * - R3.7
+     - ``wake`` raised pd during sampling, where X rests near the input, and
+       the first conversion after release sampled for three cycles.
+     - Minor
+     - pd now rises in cycle 8 of a conversion, where X sits at +1.47 and
+       -0.47 V. The first conversion after release has no cycle 15 before it,
+       so it samples for three cycles, not three and a half, and the row keeps
+       that case: its code is compared with the third conversion's.
+     - ``wake`` (row ``wake``, with the two X levels printed at release).
+   * - R3.8
+     - done rose a clock-gate delay before code changed.
+     - Minor
+     - done is registered on the falling edge of cycle 14, half a clock period
+       after code changes. The README says to latch code on the rising edge of
+       done.
+     - ``levels``, whose post script expects done 14.5 cycles after the start
+       of each conversion and fails on any other.

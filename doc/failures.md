@@ -14,6 +14,8 @@ Each entry is a design or bench that did not work, why, and what changed.
 
 **Gate dip below ground.** The gate dipped to -0.10 V as tracking started, through coupling from the discharge enable and the kick, and the XH switch then saw 1.58 V. A slow pull-down in the enable inverter and a slower kick device removed the dip.
 
+**Tracking traded against droop.** Tracking missed its row (0.19 LSB at ss_cold against 0.1) after the switch was cut from 0.8 to 0.56 um to hold droop at ff_hot (0.236 of 0.25 LSB), and the pending note blamed the falling gate drive. With the switch's body tied to vin in a trial, the error at ss_cold fell to 0.049 LSB at the same width, so the body effect was the cause. The switch now sits in an isolated p-well whose body follows vin while tracking and is grounded in hold, so the off switch leaks as before. Tracking then hardly depends on width, and a 0.42 um switch gives 0.043 LSB at ss_cold and 0.18 LSB of droop at ff_hot (signoff sim sampler_track and sampler_droop, schematic).
+
 ## Array and drivers
 
 **Sp4 with its gate at vdd could not settle.** At X = 0.47 to 0.49 V with 1.08 V at -40 C, an NMOS needs about 28 kOhm um, so the T-switch time constant was over 10 ns for any width inside the top-plate capacitance budget. A gate booster now precharges the Sp4 gate to vcm and lifts it with a switched capacitor, which gives about 5 kOhm for the pair.
@@ -30,6 +32,10 @@ Each entry is a design or bench that did not work, why, and what changed.
 
 **Logic power of 28 uW in slow mode.** In the 112 idle cycles the two power-down release flops and the sample flop still ran on the free clock, and three clock gates (comparator, output, root) sat on it too. In OpenSTA each free-running flop drew about 2 uW and each gate about 0.6 uW at 32 MHz, and power_slow read 28.67 uW against the limit of 25. The release flops now have their own gate that is open only while the reset is held, the root gate also opens for the last idle cycle so that the sample flop can run on the gated clock, and the comparator and output gates hang off the gated clock. Traces of the old and new logic in an Icarus run of fast and slow conversions, a speed change mid-conversion, a power-down inside a conversion and a short power-down pulse were identical. power_slow at tt then read 23.18 uW (signoff sim, schematic).
 
+**Idle cycles still cost 16 uW in slow mode.** After the gating above, the period counter and its gate still ran at 32 MHz through the 112 idle cycles, and the power script gave the 54 logic outputs no load, so power_slow read 23.1 of 25 uW on a figure that left the output pins out. The idle cycles are now timed by a 7-bit ripple divider whose first stage alone sees the 32 MHz clock, the cycle counter holds while it rests, and synth/power.tcl loads every output with the measured gate charge of the analog pin it drives plus a wiring estimate. power_slow at tt then read 16.5 uW (signoff sim power_slow, schematic), with 15.6 uW in the logic.
+
+**done rose before code.** done was decoded on the same clock edge that loaded code through the output clock gate, so it rose one gate delay earlier, and a consumer latching code on the rising edge of done could take the old code. done is now registered on the falling edge of cycle 14, half a clock period after code changes. The decision enables stay decoded from the cycle counter, because decoding them from the step register would race the falling edge of the comparator clock, which lags the gated clock through its gate.
+
 ## Benches
 
 **Co-simulation hung.** ngspice waited forever once the Icarus module had an output port wider than 32 bits. The wrapper now splits the outputs into four ports of at most 24 bits, listed in one output vector in the deck.
@@ -39,3 +45,7 @@ Each entry is a design or bench that did not work, why, and what changed.
 **No operating point at ff_hot.** The whole-converter decks started from an operating point, which ngspice could not find with the top plates and boosted gates floating. At tt and ss_cold its transient fallback found one, but at ff_hot the levels run stopped at time zero with "Too many iterations without convergence". The four whole-converter decks now start from initial conditions (uic), with the vdd, vref and vcm pins charged and power-down held for the first 50 ns. The typical codes did not change.
 
 **Loose tolerance moved the codes.** With reltol = 1e-3 the whole-converter run was 35% faster, but the code of the first conversion at zero input moved from 511 to 517. The runs keep reltol = 1e-4.
+
+**Benches that could not fail.** The settle bench compared each step with its own value 141 ns later, so a vcm switch that never conducted would have read 0 LSB. It now also judges each step against its size from charge conservation (row settle_levels), and at ss_cold the three steps come within 2.8 to 3.4% of it, the parasitics on X and Y. read_codes skipped a done pulse at an unexpected time, so a spurious conversion failed no row, and now any unmatched done fails the bench. cdac_cap read Cx only near 0.28 V, and now also reads it with X near 0 V, where the junctions are largest, and judges the larger. wake raised pd during sampling, where the top plates rest near the input, and now raises it in cycle 8, where X sits at +1.47 and -0.47 V.
+
+**Whole-converter run stopped at 222 ns.** With mismatch sample 1, the levels run stopped in the first b1 decision with 'timestep too small'. The comparator was not metastable (p and q were 20 mV apart), and the same deck ran through with reltol = 1e-5, with trapezoidal integration or with a 0.5 ns maximum step. With the 1 ns step of the deck, the gear integrator stepped 0.28 ns into the start of the latch's regeneration and then found no solution at any shorter step. The whole-converter decks now limit the step to 0.5 ns, and the three samples run through (signoff sim levels at tt, 3 samples).
