@@ -74,6 +74,7 @@ set cx_list = ( )
 set cy_list = ( )
 set topplate_list = ( )
 set level_list = ( )
+set bridge_list = ( )
 
 * Sample X near 0.3 V, then near 0 V, where the junctions on X are largest
 foreach level 0.3 0
@@ -105,12 +106,15 @@ foreach level 0.3 0
   let dxb = xb2 - 2 * xb1 + xb0
   let dyb = yb2 - 2 * yb1 + yb0
 
-  * Solve the charge balance of X (with B) and Y
-  * The bridge is one unit, so a step on the Y plates moves Y by 17 + Cx/Cu times X,
-  * and a step on the X plates moves X by 16 + Cy/Cu times Y, whatever Cu is at the corner.
-  let cx_over_cu = dyb / dxb - 17
-  let cy_over_cu = dxa / dya - 16
+  * Solve the charge balance of X (with B) and Y for Cx, Cy and the bridge. Wiring
+  * between X and Y adds to the bridge, so the bridge is taken from the gain of the
+  * X step rather than assumed to be one unit. Sixteen units step X and 15 step Y.
   let gain_x = dxa / vstep
+  let ratio_a = dxa / dya
+  let ratio_b = dyb / dxb
+  let bridge_over_cu = 16 / (gain_x * (ratio_b - 1 / ratio_a))
+  let cx_over_cu = bridge_over_cu * (ratio_b - 1) - 16
+  let cy_over_cu = bridge_over_cu * (ratio_a - 1) - 15
   let drift = (xb1 - xb0) / 21n
 
   * The same for the top plate with its sampler and comparator
@@ -122,11 +126,12 @@ foreach level 0.3 0
   meas tran fyb2 find v(xfull.y) at=$&tb2
   let fdxb = fxb2 - 2 * fxb1 + fxb0
   let fdyb = fyb2 - 2 * fyb1 + fyb0
-  let topplate_cx_over_cu = fdyb / fdxb - 17
+  let topplate_cx_over_cu = bridge_over_cu * (fdyb / fdxb - 1) - 16
   set cx_list = ( $cx_list $&cx_over_cu )
   set cy_list = ( $cy_list $&cy_over_cu )
   set topplate_list = ( $topplate_list $&topplate_cx_over_cu )
   set level_list = ( $level_list $&fxb1 )
+  set bridge_list = ( $bridge_list $&bridge_over_cu )
 end
 
 * Judge the larger of the two levels
@@ -152,5 +157,8 @@ echo "topplate_cx_high_over_cu = $&topplate_high"
 echo "topplate_cx_low_over_cu = $&topplate_low"
 echo "x_level_high_v = $&level_high"
 echo "x_level_low_v = $&level_low"
+compose bridge_values values $bridge_list
+let bridge_high = bridge_values[0]
+echo "bridge_over_cu = $&bridge_high"
 .endc
 .end

@@ -116,22 +116,4 @@ XMDIS g4 pd vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58
 XCBOOST g4 p cap_cmim w=5.7u l=5.7u
 XCDIVIDE g4 vss cap_cmim w=2.9u l=2.9u
 
-* estimated wire loads
-C_wire_xh xh vss 1.5f
-C_wire_xl xl vss 2f
-C_wire_b b vss 0.5f
-C_wire_y y vss 2f
-C_wire_g4 g4 vss 1f
-C_wire_h0 h0 vss 1.7f
-C_wire_h1 h1 vss 1.1f
-C_wire_h2 h2 vss 0.8f
-C_wire_h3 h3 vss 0.8f
-C_wire_l0 l0 vss 1.7f
-C_wire_l1 l1 vss 1.1f
-C_wire_l2 l2 vss 0.8f
-C_wire_l3 l3 vss 0.8f
-C_wire_d0 d0 vss 2.9f
-C_wire_d1 d1 vss 1.7f
-C_wire_d2 d2 vss 1.1f
-C_wire_d3 d3 vss 0.8f
 .ends cdac
