@@ -9,9 +9,13 @@ Capacitor array alone: parasitics on Y and X over the unit capacitor
 .param vin=0.3
 .param vstep=20m
 .param vstep_y=100m
+
+* Y moves by only a sixteenth of the X step, so the default tolerances would swamp Cy
+.option reltol=1e-6 vntol=1e-9 abstol=1e-15 chgtol=1e-18
 .csparam tx={tx}
 .csparam tdn={tdn}
 .csparam vstep={vstep}
+.csparam vstep_y={vstep_y}
 
 * supplies
 Vsupply vdd_source 0 {vdd}
@@ -80,18 +84,19 @@ let dya = ya2 - 2 * ya1 + ya0
 let dxb = xb2 - 2 * xb1 + xb0
 let dyb = yb2 - 2 * yb1 + yb0
 
-* Solve the charge balance of X (with B) and Y for Cx, Cy and the bridge. Wiring
-* between X and Y adds to the bridge, so the bridge is taken from the gain of the
-* X step rather than assumed to be one unit. Sixteen units step X and 15 step Y.
-let gain_x = dxa / vstep
-let ratio_a = dxa / dya
-let ratio_b = dyb / dxb
-let bridge_over_cu = 16 / (gain_x * (ratio_b - 1 / ratio_a))
-let cy_over_cu = bridge_over_cu * (ratio_a - 1) - 15
-let cx_over_cu = bridge_over_cu * (ratio_b - 1) - 16
+* Solve the charge balances of X (with B) and Y, with 16 units on the X plates
+* and 15 on the D plates, for the bridge, the totals on X and Y and the D
+* plates' direct coupling to X, which loads X like any parasitic and stays in Cx.
+let bridge_over_cu = 15 * vstep_y / (dxa * dyb / dya - dxb)
+let cy_total = bridge_over_cu * dxa / dya
+let cx_total = (16 * vstep + bridge_over_cu * dya) / dxa
+let direct_over_cu = (cx_total * dxb - bridge_over_cu * dyb) / vstep_y
+let cy_over_cu = cy_total - 15 - bridge_over_cu
+let cx_over_cu = cx_total - 16 - bridge_over_cu
 echo "cy_over_cu = $&cy_over_cu"
 echo "cx_over_cu = $&cx_over_cu"
 echo "bridge_over_cu = $&bridge_over_cu"
+echo "direct_over_cu = $&direct_over_cu"
 echo "x_level_v = $&xa1"
 echo "y_level_v = $&ya1"
 .endc

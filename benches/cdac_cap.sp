@@ -10,10 +10,14 @@ Capacitor array parasitics on X and Y, alone and with its sampler and comparator
 .param vin=0.3
 .param vstep=20m
 .param vstep_y=100m
+
+* Y moves by only a sixteenth of the X step, so the default tolerances would swamp Cy
+.option reltol=1e-6 vntol=1e-9 abstol=1e-15 chgtol=1e-18
 .csparam t4={t4}
 .csparam tx={tx}
 .csparam tdn={tdn}
 .csparam vstep={vstep}
+.csparam vstep_y={vstep_y}
 
 * supplies
 Vsupply vdd_source 0 {vdd}
@@ -106,15 +110,15 @@ foreach level 0.3 0
   let dxb = xb2 - 2 * xb1 + xb0
   let dyb = yb2 - 2 * yb1 + yb0
 
-  * Solve the charge balance of X (with B) and Y for Cx, Cy and the bridge. Wiring
-  * between X and Y adds to the bridge, so the bridge is taken from the gain of the
-  * X step rather than assumed to be one unit. Sixteen units step X and 15 step Y.
-  let gain_x = dxa / vstep
-  let ratio_a = dxa / dya
-  let ratio_b = dyb / dxb
-  let bridge_over_cu = 16 / (gain_x * (ratio_b - 1 / ratio_a))
-  let cx_over_cu = bridge_over_cu * (ratio_b - 1) - 16
-  let cy_over_cu = bridge_over_cu * (ratio_a - 1) - 15
+  * Solve the charge balances of X (with B) and Y, with 16 units on the X plates
+  * and 15 on the D plates, for the bridge, the totals on X and Y and the D
+  * plates' direct coupling to X, which loads X like any parasitic and stays in Cx.
+  let bridge_over_cu = 15 * vstep_y / (dxa * dyb / dya - dxb)
+  let cy_total = bridge_over_cu * dxa / dya
+  let cx_total = (16 * vstep + bridge_over_cu * dya) / dxa
+  let direct_over_cu = (cx_total * dxb - bridge_over_cu * dyb) / vstep_y
+  let cy_over_cu = cy_total - 15 - bridge_over_cu
+  let cx_over_cu = cx_total - 16 - bridge_over_cu
   let drift = (xb1 - xb0) / 21n
 
   * The same for the top plate with its sampler and comparator
@@ -126,7 +130,7 @@ foreach level 0.3 0
   meas tran fyb2 find v(xfull.y) at=$&tb2
   let fdxb = fxb2 - 2 * fxb1 + fxb0
   let fdyb = fyb2 - 2 * fyb1 + fyb0
-  let topplate_cx_over_cu = bridge_over_cu * (fdyb / fdxb - 1) - 16
+  let topplate_cx_over_cu = (direct_over_cu * vstep_y + bridge_over_cu * fdyb) / fdxb - 16 - bridge_over_cu
   set cx_list = ( $cx_list $&cx_over_cu )
   set cy_list = ( $cy_list $&cy_over_cu )
   set topplate_list = ( $topplate_list $&topplate_cx_over_cu )

@@ -107,22 +107,23 @@ foreach line [split [read $handle] "\n"] {
 close $handle
 
 # ---------------------------------------------------------------- array
-# Ten columns by six rows of units; the outer ring is dummies. Rows 1 and 4
-# hold Y's units, row 2 XL's and row 3 XH's, and H and L mirror about the centre.
+# Ten columns by six rows of units; the outer ring is dummies. Row 1 holds
+# XL's units, rows 2 and 3 Y's and row 4 XH's, and H and L mirror about the centre.
 
 set pitch 7.8
 set unit 6.9
 set groups {
-    1 {b d0 d1 d0 d2 d0 d1 d0}
-    2 {l0 l1 l0 l3 l2 l0 l1 l0}
-    3 {h0 h1 h0 h2 h3 h0 h1 h0}
-    4 {d0 d1 d0 d2 d0 d1 d0 d3}
+    1 {l0 l1 l0 l3 l2 l0 l1 l0}
+    2 {b d0 d1 d0 d2 d0 d1 d0}
+    3 {d0 d1 d0 d2 d0 d1 d0 d3}
+    4 {h0 h1 h0 h2 h3 h0 h1 h0}
 }
 set right [expr {9 * $pitch + $unit}]
 set top [expr {5 * $pitch + $unit}]
 
-# The generator puts a TopMetal1 bar on one side of each MIM. X bars face
-# each other and Y bars face outwards, so X and Y bars stay over 8 um apart.
+# The generator puts a TopMetal1 bar on one side of each MIM. Y bars face
+# each other and share one strip, which halves the strip edge that Magic
+# counts to substrate. X bars face outwards, over 8 um from Y's strip.
 set side {1 s 2 n 3 s 4 n}
 set turn {w 0 n 90 e 180 s 270}
 
@@ -173,8 +174,9 @@ for {set row 0} {$row < 6} {incr row} {
             set out e
         }
         set where $out
-        if {$column == 0 && $row == 2} { set where s }
-        if {$column == 0 && $row == 3} { set where n }
+
+        # Keep the west dummies' bars clear of the exits
+        if {$column == 0 && $row >= 1 && $row <= 4} { set where [dict get {1 n 2 s 3 n 4 s} $row] }
         place_unit $column $row $where
         lassign [bar $column $row $where] x0 y0 x1 y1
         set x [expr {$column * $pitch}]
@@ -208,7 +210,7 @@ rect m5 -1.3 -1.3 [expr {$right + 1.3}] 0.01
 rect m5 -1.3 [expr {$top - 0.01}] [expr {$right + 1.3}] [expr {$top + 1.3}]
 
 # Grounded shields over the bottom-plate lines where they pass between rows.
-# None is needed between the X rows, where no line crosses.
+# None is needed under Y's strip, where no line crosses.
 foreach row {0 1 3 4} {
     set y [expr {$row * $pitch + $unit + 0.24}]
     rect m5 -1.3 $y [expr {$right + 1.3}] [expr {$y + 0.42}]
@@ -281,19 +283,15 @@ foreach net {d0 d1 d2 d3} index {0 1 2 3} {
     via2 $x $y1
 }
 
-# Join the Y rows on TopMetal2 in the gap before the right ring column
-set join_x [expr {9 * $pitch - 0.95}]
-foreach row {1 4} {
-    lassign [bar 8 $row [dict get $side $row]] x0 y0 x1 y1
-    set middle [expr {($y0 + $y1) / 2.0}]
-    rect m6 [expr {$x1 - 0.01}] $y0 [expr {9 * $pitch}] $y1
-    stack $join_x $middle m6 m7
-    set join($row) $middle
-}
-rect m7 [expr {$join_x - 1.0}] $join(1) [expr {$join_x + 1.0}] $join(4)
+# Y's strip between rows 2 and 3
+lassign [bar 1 2 n] x0 y0
+lassign [bar 8 3 s] - - x1 y1
+rect m6 $x0 $y0 $x1 $y1
+set exit(y) [list [expr {$x0 + 0.95}] [expr {($y0 + $y1) / 2.0}]]
+stack {*}$exit(y) m6 m7
 
-# Exits of XL, XH and Y on TopMetal2 from the west end of their rows
-foreach row {2 3 1} net {xl xh y} {
+# Exits of XL and XH on TopMetal2 from the west end of their rows
+foreach row {1 4} net {xl xh} {
     lassign [bar 1 $row [dict get $side $row]] x0 y0 x1 y1
     set exit($net) [list [expr {$x0 + 0.95}] [expr {($y0 + $y1) / 2.0}]]
     stack {*}$exit($net) m6 m7
@@ -378,7 +376,7 @@ foreach {slots kind} [list $nslots n $pslots p] {
 
 # Nets that enter the channel from outside it
 set b_jog -2.3
-set y_stack -3.6
+set y_stack -4.0
 set entries [dict create b $b_jog y $y_stack g4 [lindex $feed 0] p [lindex $feed 1]]
 
 # Assign channel tracks, left edge first
@@ -556,37 +554,44 @@ rect nsc [expr {$tie_left + 0.1}] [expr {$vdd_y - 0.08}] [expr {$tie_right - 0.1
 # The vss rail meets the array's frame
 stack -0.65 $vss_y m1 m5
 
-# XH and XL rise to their TopMetal2 exits
-foreach net {xl xh} {
+# XH and XL rise to landings on either side of Y's exit, then run on TopMetal2
+# to their rows
+set turn_x -0.2
+foreach net {xl xh} landing [list [expr {$vss_y + 0.05}] [expr {$vss_y + 8.05}]] {
     set points [lsort -real -index 0 $risers($net)]
     lassign [lindex $points 0] x
-    set y [lindex $exit($net) 1]
+    set y $landing
     foreach point $points {
         lassign $point px py
         rect m2 [expr {$px - 0.1}] [expr {$py - 0.1}] [expr {$px + 0.1}] [expr {$y + 0.2}]
     }
     rect m2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {[lindex [lindex $points end] 0] + 0.1}] [expr {$y + 0.2}]
     stack $x $y m2 m7
-    rect m7 [expr {$x - 1.0}] [expr {$y - 1.0}] [lindex $exit($net) 0] [expr {$y + 1.0}]
+    lassign $exit($net) exit_x exit_y
+    rect m7 [expr {$x - 1.0}] [expr {$y - 1.0}] [expr {$turn_x + 1.0}] [expr {$y + 1.0}]
+    rect m7 [expr {$turn_x - 1.0}] [expr {min($y, $exit_y) - 1.0}] [expr {$turn_x + 1.0}] [expr {max($y, $exit_y) + 1.0}]
+    rect m7 [expr {$turn_x - 1.0}] [expr {$exit_y - 1.0}] $exit_x [expr {$exit_y + 1.0}]
     tag $net m7 [expr {$x + 2.0}] $y 1
 }
 
-# Y comes down from its exit to the channel beside the array
+# Y leaves its strip on TopMetal2 between the X landings, then comes down to
+# the channel on TopMetal1
 lassign $exit(y) x y
 set ty [track_y y]
-rect m7 $y_stack [expr {$y - 1.0}] $x [expr {$y + 1.0}]
-rect m7 [expr {$y_stack - 1.0}] [expr {min($y, $ty) - 1.0}] [expr {$y_stack + 1.0}] [expr {max($y, $ty) + 1.0}]
-stack $y_stack $ty m3 m7
+rect m7 [expr {$y_stack - 1.0}] [expr {$y - 1.0}] $x [expr {$y + 1.0}]
+stack $y_stack $y m6 m7
+rect m6 [expr {$y_stack - 0.82}] [expr {$ty - 0.82}] [expr {$y_stack + 0.82}] [expr {$y + 0.82}]
+stack $y_stack $ty m3 m6
 tag y m3 $y_stack $ty
 
-# B runs from the bridge under its row on Metal3, straight into its track
-lassign $bridge x
+# B drops from the bridge on Metal4 under row 1, then runs on Metal3 into its track
+lassign $bridge x plate_y
 set y [track_y b]
-if {$y < $pitch + 0.8 || $y > 2 * $pitch - 1.5} {
-    error "the track of b at $y misses the bridge's plate"
+if {$y < $pitch + 0.3 || $y > 2 * $pitch - 0.5} {
+    error "the track of b at $y is not under row 1"
 }
-pad m4 $x $y 0.4 0.4
-via4 $x $y
+via4 $x $plate_y
+rect m4 [expr {$x - 0.15}] [expr {$y - 0.2}] [expr {$x + 0.15}] [expr {$plate_y + 0.2}]
 via3 $x $y
 rect m3 $b_jog [expr {$y - 0.1}] [expr {$x + 0.15}] [expr {$y + 0.1}]
 tag b m3 [expr {$x - 1.0}] $y
