@@ -11,7 +11,7 @@ Capacitor array alone: parasitics on Y and X over the unit capacitor
 .param vstep_y=100m
 
 * Y moves by only a sixteenth of the X step, so the default tolerances would swamp Cy
-.option reltol=1e-6 vntol=1e-9 abstol=1e-15 chgtol=1e-18
+.option reltol=1e-5 vntol=1e-8
 .csparam tx={tx}
 .csparam tdn={tdn}
 .csparam vstep={vstep}

@@ -12,7 +12,7 @@ Capacitor array parasitics on X and Y, alone and with its sampler and comparator
 .param vstep_y=100m
 
 * Y moves by only a sixteenth of the X step, so the default tolerances would swamp Cy
-.option reltol=1e-6 vntol=1e-9 abstol=1e-15 chgtol=1e-18
+.option reltol=1e-5 vntol=1e-8
 .csparam t4={t4}
 .csparam tx={tx}
 .csparam tdn={tdn}

@@ -216,6 +216,11 @@ foreach row {0 1 3 4} {
     rect m5 -1.3 $y [expr {$right + 1.3}] [expr {$y + 0.42}]
 }
 
+# Grounded Metal5 also runs between the bridge and its two D neighbours,
+# because a D plate beside B would step X directly
+rect m5 [expr {2 * $pitch - 0.6}] [expr {$pitch + $unit + 0.24}] [expr {2 * $pitch - 0.3}] [expr {3 * $pitch - 0.3}]
+rect m5 -1.3 [expr {3 * $pitch - 0.6}] [expr {2 * $pitch - 0.3}] [expr {3 * $pitch - 0.3}]
+
 # Join the top-plate bars along each row
 foreach row {1 2 3 4} {
     for {set column 1} {$column < 8} {incr column} {
@@ -301,13 +306,13 @@ foreach row {1 4} net {xl xh} {
 # One row pair left of the array: PMOS below, a Metal3 channel, NMOS above.
 # NMOS terminals reach the channel on Metal2 and PMOS terminals on Metal4,
 # so both rows can use the same columns. XH and XL leave the NMOS row
-# upwards, to stacks under their TopMetal2 exits.
+# upwards, to TopMetal2 landings above the vss rail.
 
 set nrow {
     msp4b_n msp4g_n mdelay1_n mdelay2_n mdelay3_n mdelay4_n mdis_n1 mdis_n2
     mpre_n1 mpre_n2 mpre_n3 mpreb_n mlift_n1 mlift_n2 mlift_n3 mlift_n
-    msp3b_n msp3g_n gap msp2b_n msp2g_n msp5b_n msp5g_n mpre mdis msp4_shunt
-    msp5_n msp3 msp2 -msp4_l msp4_h
+    msp3b_n msp3g_n gap msp2b_n msp2g_n msp5b_n msp5g_n mpre mdis
+    msp5_n msp3 msp2 -msp4_l msp4_h msp4_shunt
 }
 set prow {
     msp4b_p msp4g_p mdelay1_p mdelay2_p mdelay3_p mdelay4_p mdis_p1 mdis_p2
@@ -398,6 +403,10 @@ set ends {}
 set track [dict create]
 foreach item $order {
     lassign $item net low high
+    if {$net eq "y"} {
+        set y_span [list $low $high]
+        continue
+    }
     set chosen -1
     for {set index 0} {$index < [llength $ends]} {incr index} {
         if {[lindex $ends $index] + 1.0 <= $low} {
@@ -413,7 +422,11 @@ foreach item $order {
     }
     dict set track $net [list $chosen $low $high]
 }
-set count [llength $ends]
+
+# Y takes the top track with an empty one below it, because every other net's
+# coupling to Y counts against the Y parasitic
+dict set track y [list [expr {[llength $ends] + 1}] {*}$y_span]
+set count [expr {[llength $ends] + 2}]
 
 # Heights of the rows, taken from the tallest device of each
 proc height {kind w l} {
