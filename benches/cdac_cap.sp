@@ -10,10 +10,14 @@ Capacitor array parasitics on X and Y, alone and with its sampler and comparator
 .param vin=0.3
 .param vstep=20m
 .param vstep_y=100m
+
+* Y moves by only a sixteenth of the X step, so the default tolerances would swamp Cy
+.option reltol=1e-5 vntol=1e-8
 .csparam t4={t4}
 .csparam tx={tx}
 .csparam tdn={tdn}
 .csparam vstep={vstep}
+.csparam vstep_y={vstep_y}
 
 * supplies
 Vsupply vdd_source 0 {vdd}
@@ -74,6 +78,7 @@ set cx_list = ( )
 set cy_list = ( )
 set topplate_list = ( )
 set level_list = ( )
+set bridge_list = ( )
 
 * Sample X near 0.3 V, then near 0 V, where the junctions on X are largest
 foreach level 0.3 0
@@ -105,12 +110,15 @@ foreach level 0.3 0
   let dxb = xb2 - 2 * xb1 + xb0
   let dyb = yb2 - 2 * yb1 + yb0
 
-  * Solve the charge balance of X (with B) and Y
-  * The bridge is one unit, so a step on the Y plates moves Y by 17 + Cx/Cu times X,
-  * and a step on the X plates moves X by 16 + Cy/Cu times Y, whatever Cu is at the corner.
-  let cx_over_cu = dyb / dxb - 17
-  let cy_over_cu = dxa / dya - 16
-  let gain_x = dxa / vstep
+  * Solve the charge balances of X (with B) and Y, with 16 units on the X plates
+  * and 15 on the D plates, for the bridge, the totals on X and Y and the D
+  * plates' direct coupling to X, which loads X like any parasitic and stays in Cx.
+  let bridge_over_cu = 15 * vstep_y / (dxa * dyb / dya - dxb)
+  let cy_total = bridge_over_cu * dxa / dya
+  let cx_total = (16 * vstep + bridge_over_cu * dya) / dxa
+  let direct_over_cu = (cx_total * dxb - bridge_over_cu * dyb) / vstep_y
+  let cy_over_cu = cy_total - 15 - bridge_over_cu
+  let cx_over_cu = cx_total - 16 - bridge_over_cu
   let drift = (xb1 - xb0) / 21n
 
   * The same for the top plate with its sampler and comparator
@@ -122,11 +130,12 @@ foreach level 0.3 0
   meas tran fyb2 find v(xfull.y) at=$&tb2
   let fdxb = fxb2 - 2 * fxb1 + fxb0
   let fdyb = fyb2 - 2 * fyb1 + fyb0
-  let topplate_cx_over_cu = fdyb / fdxb - 17
+  let topplate_cx_over_cu = (direct_over_cu * vstep_y + bridge_over_cu * fdyb) / fdxb - 16 - bridge_over_cu
   set cx_list = ( $cx_list $&cx_over_cu )
   set cy_list = ( $cy_list $&cy_over_cu )
   set topplate_list = ( $topplate_list $&topplate_cx_over_cu )
   set level_list = ( $level_list $&fxb1 )
+  set bridge_list = ( $bridge_list $&bridge_over_cu )
 end
 
 * Judge the larger of the two levels
@@ -152,5 +161,8 @@ echo "topplate_cx_high_over_cu = $&topplate_high"
 echo "topplate_cx_low_over_cu = $&topplate_low"
 echo "x_level_high_v = $&level_high"
 echo "x_level_low_v = $&level_low"
+compose bridge_values values $bridge_list
+let bridge_high = bridge_values[0]
+echo "bridge_over_cu = $&bridge_high"
 .endc
 .end
