@@ -10,7 +10,7 @@ COSIM    := build/cosim/sar_cosim.vvp
 PYTHON   ?= python3
 export TMPDIR := /tmp
 
-.PHONY: all build check test signoff plot gds clean crossings levels-seeds
+.PHONY: all build check test signoff plot gds clean crossings levels-seeds y-wiring
 
 all: build
 	signoff sim signoff/jasmine.toml levels --corner tt
@@ -62,6 +62,18 @@ SEEDS ?= 11
 levels-seeds: build
 	-signoff sim signoff/jasmine.toml levels --corner tt --samples $(SEEDS) -j 4 --out build/levels_seeds
 	$(PYTHON) scripts/seeds.py build/levels_seeds signoff/jasmine.toml doc/levels_mismatch.md
+
+# Run the typical levels on the schematic array with and without three units of wiring on Y
+y-wiring: build
+	rm -rf build/y_wiring && mkdir -p build/y_wiring
+	git archive HEAD | tar -x -C build/y_wiring
+	cd build/y_wiring && patch -p1 < ../../tests/cases/y_wiring.patch && $(MAKE) build
+	signoff sim signoff/jasmine.toml levels --corner tt --schematic --samples 0 -j 1 --out build/y_wiring_reference \
+	  > build/y_wiring_reference.log 2>&1 & \
+	(cd build/y_wiring && signoff sim signoff/jasmine.toml levels --corner tt --schematic --samples 0 -j 1 --out build/run \
+	  > ../y_wiring.log 2>&1); wait; true
+	@echo "y-wiring: without the patch"; grep '^row levels_typical\|^levels tt' build/y_wiring_reference.log
+	@echo "y-wiring: with three units on Y"; grep '^row levels_typical\|^levels tt' build/y_wiring.log
 
 clean:
 	rm -rf build
