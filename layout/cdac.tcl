@@ -210,16 +210,19 @@ rect m5 -1.3 -1.3 [expr {$right + 1.3}] 0.01
 rect m5 -1.3 [expr {$top - 0.01}] [expr {$right + 1.3}] [expr {$top + 1.3}]
 
 # Grounded shields over the bottom-plate lines where they pass between rows.
-# None is needed under Y's strip, where no line crosses.
+# None is needed under Y's strip, where no line crosses, nor under the bridge
+# and the dummy beside it, where B leaves the array.
 foreach row {0 1 3 4} {
     set y [expr {$row * $pitch + $unit + 0.24}]
-    rect m5 -1.3 $y [expr {$right + 1.3}] [expr {$y + 0.42}]
+    set x [expr {$row == 1 ? 2 * $pitch - 0.41 : -1.3}]
+    rect m5 $x $y [expr {$right + 1.3}] [expr {$y + 0.42}]
 }
 
 # Grounded Metal5 also runs between the bridge and its two D neighbours,
-# because a D plate beside B would step X directly
-rect m5 [expr {2 * $pitch - 0.6}] [expr {$pitch + $unit + 0.24}] [expr {2 * $pitch - 0.3}] [expr {3 * $pitch - 0.3}]
-rect m5 -1.3 [expr {3 * $pitch - 0.6}] [expr {2 * $pitch - 0.3}] [expr {3 * $pitch - 0.3}]
+# because a D plate beside B would step X directly. It keeps the least space
+# to the D plates, so that B sees as little of it as it can.
+rect m5 [expr {2 * $pitch - 0.41}] [expr {$pitch + $unit + 0.24}] [expr {2 * $pitch - 0.21}] [expr {3 * $pitch - 0.21}]
+rect m5 -1.3 [expr {3 * $pitch - 0.41}] [expr {2 * $pitch - 0.21}] [expr {3 * $pitch - 0.21}]
 
 # Join the top-plate bars along each row
 foreach row {1 2 3 4} {
@@ -250,10 +253,7 @@ dict for {row names} $groups {
         set net [lindex $names [expr {$column - 1}]]
         set x [expr {$column * $pitch + [dict get $offset $row]}]
         set y [expr {$row * $pitch + 3.45}]
-        if {$net eq "b"} {
-            set bridge [list $x $y]
-            continue
-        }
+        if {$net eq "b"} continue
         if {$row >= 3} {
             set end [upper_y $net]
             rect m4 [expr {$x - 0.15}] [expr {$y - 0.2}] [expr {$x + 0.15}] [expr {$end + 0.15}]
@@ -312,7 +312,7 @@ set nrow {
     msp4b_n msp4g_n mdelay1_n mdelay2_n mdelay3_n mdelay4_n mdis_n1 mdis_n2
     mpre_n1 mpre_n2 mpre_n3 mpreb_n mlift_n1 mlift_n2 mlift_n3 mlift_n
     msp3b_n msp3g_n gap msp2b_n msp2g_n msp5b_n msp5g_n mpre mdis
-    msp5_n msp3 msp2 -msp4_l msp4_h msp4_shunt
+    msp5_n -msp3 msp2 -msp4_l msp4_h msp4_shunt
 }
 set prow {
     msp4b_p msp4g_p mdelay1_p mdelay2_p mdelay3_p mdelay4_p mdis_p1 mdis_p2
@@ -380,9 +380,8 @@ foreach {slots kind} [list $nslots n $pslots p] {
 }
 
 # Nets that enter the channel from outside it
-set b_jog -2.3
 set y_stack -4.0
-set entries [dict create b $b_jog y $y_stack g4 [lindex $feed 0] p [lindex $feed 1]]
+set entries [dict create y $y_stack g4 [lindex $feed 0] p [lindex $feed 1]]
 
 # Assign channel tracks, left edge first
 set spans [dict create]
@@ -403,8 +402,8 @@ set ends {}
 set track [dict create]
 foreach item $order {
     lassign $item net low high
-    if {$net eq "y"} {
-        set y_span [list $low $high]
+    if {$net in {y b}} {
+        set span($net) [list $low $high]
         continue
     }
     set chosen -1
@@ -423,10 +422,12 @@ foreach item $order {
     dict set track $net [list $chosen $low $high]
 }
 
-# Y takes the top track with an empty one below it, because every other net's
-# coupling to Y counts against the Y parasitic
-dict set track y [list [expr {[llength $ends] + 1}] {*}$y_span]
-set count [expr {[llength $ends] + 2}]
+# Y and B take the top tracks, each with an empty one below it, because any
+# other net's coupling to Y or B counts against its parasitic. B is on top, so
+# that it leaves the channel straight towards the bridge.
+dict set track y [list [expr {[llength $ends] + 1}] {*}$span(y)]
+dict set track b [list [expr {[llength $ends] + 3}] {*}$span(b)]
+set count [expr {[llength $ends] + 4}]
 
 # Heights of the rows, taken from the tallest device of each
 proc height {kind w l} {
@@ -597,16 +598,18 @@ rect m6 [expr {$y_stack - 0.82}] [expr {$ty - 0.82}] [expr {$y_stack + 0.82}] [e
 stack $y_stack $ty m3 m6
 tag y m3 $y_stack $ty
 
-# B drops from the bridge on Metal4 under row 1, then runs on Metal3 into its track
-lassign $bridge x plate_y
+# B's track runs on through the gap under row 2 to the bridge's nearest corner
 set y [track_y b]
-if {$y < $pitch + 0.3 || $y > 2 * $pitch - 0.5} {
-    error "the track of b at $y is not under row 1"
+if {$y < $pitch + $unit + 0.2 || $y > 2 * $pitch - 0.2} {
+    error "the track of b at $y is not in the gap under row 2"
 }
+set x [expr {$pitch + 0.35}]
+set plate_y [expr {2 * $pitch + 0.3}]
 via4 $x $plate_y
-rect m4 [expr {$x - 0.15}] [expr {$y - 0.2}] [expr {$x + 0.15}] [expr {$plate_y + 0.2}]
+rect m4 [expr {$x - 0.1}] [expr {$y - 0.15}] [expr {$x + 0.1}] [expr {$plate_y + 0.15}]
 via3 $x $y
-rect m3 $b_jog [expr {$y - 0.1}] [expr {$x + 0.15}] [expr {$y + 0.1}]
+lassign [dict get $track b] index low
+rect m3 [expr {$low - 0.15}] [expr {$y - 0.1}] [expr {$x + 0.15}] [expr {$y + 0.1}]
 tag b m3 [expr {$x - 1.0}] $y
 
 # Booster capacitors above the vss rail, fed through the gap in the NMOS row
