@@ -214,15 +214,15 @@ rect m5 -1.3 [expr {$top - 0.01}] [expr {$right + 1.3}] [expr {$top + 1.3}]
 # and the dummy beside it, where B leaves the array.
 foreach row {0 1 3 4} {
     set y [expr {$row * $pitch + $unit + 0.24}]
-    set x [expr {$row == 1 ? 2 * $pitch - 0.41 : -1.3}]
+    set x [expr {$row == 1 ? 2 * $pitch - 0.44 : -1.3}]
     rect m5 $x $y [expr {$right + 1.3}] [expr {$y + 0.42}]
 }
 
 # Grounded Metal5 also runs between the bridge and its two D neighbours,
 # because a D plate beside B would step X directly. It keeps the least space
 # to the D plates, so that B sees as little of it as it can.
-rect m5 [expr {2 * $pitch - 0.41}] [expr {$pitch + $unit + 0.24}] [expr {2 * $pitch - 0.21}] [expr {3 * $pitch - 0.21}]
-rect m5 -1.3 [expr {3 * $pitch - 0.41}] [expr {2 * $pitch - 0.21}] [expr {3 * $pitch - 0.21}]
+rect m5 [expr {2 * $pitch - 0.44}] [expr {$pitch + $unit + 0.24}] [expr {2 * $pitch - 0.24}] [expr {3 * $pitch - 0.24}]
+rect m5 -1.3 [expr {3 * $pitch - 0.44}] [expr {2 * $pitch - 0.24}] [expr {3 * $pitch - 0.24}]
 
 # Join the top-plate bars along each row
 foreach row {1 2 3 4} {

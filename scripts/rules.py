@@ -105,12 +105,26 @@ def wide_metal_violations(layout, top, rule):
     return found
 
 
+def check_netlist(path, cell):
+    """The netlist under test must define the layout's top cell, so the figures belong to it."""
+    with open(path) as handle:
+        for line in handle:
+            words = line.split()
+            if len(words) > 1 and words[0].lower() == ".subckt" and words[1].lower() == cell.lower():
+                return
+    raise RuleError(f"{path}: no subcircuit {cell}, so this layout is not the circuit under test")
+
+
 def main(argv):
-    if len(argv) != 2:
-        raise RuleError("usage: rules.py LAYOUT.gds")
+    if len(argv) != 3:
+        raise RuleError("usage: rules.py LAYOUT.gds NETLIST")
     path = argv[1]
     print(f"rules: reading {path}", file=sys.stderr)
     layout, top = load(path)
+
+    # Match the layout with the extracted netlist that the run simulates
+    print(f"rules: checking {argv[2]} for {top.name}", file=sys.stderr)
+    check_netlist(argv[2], top.name)
     if layout.find_layer(*ACTIV) is None:
         raise RuleError(f"{path}: no Activ, so LU.b has nothing to measure")
 
