@@ -34,8 +34,16 @@ def cases():
     return folder
 
 
-def run_rules(path):
-    return subprocess.run([PYTHON, str(ROOT / "scripts" / "rules.py"), str(path)], capture_output=True, text=True)
+@pytest.fixture(scope="module")
+def netlist(tmp_path_factory):
+    path = tmp_path_factory.mktemp("netlist") / "case.spice"
+    path.write_text("* extracted case\n.subckt case a b\n.ends\n")
+    return path
+
+
+def run_rules(path, netlist):
+    return subprocess.run([PYTHON, str(ROOT / "scripts" / "rules.py"), str(path), str(netlist)],
+                          capture_output=True, text=True)
 
 
 def figures(stdout):
@@ -43,20 +51,33 @@ def figures(stdout):
 
 
 @pytest.mark.parametrize("name", sorted(EXPECTED))
-def test_case(cases, name):
-    result = run_rules(cases / f"{name}.gds")
+def test_case(cases, netlist, name):
+    result = run_rules(cases / f"{name}.gds", netlist)
     assert result.returncode == 0, result.stderr
     values = figures(result.stdout)
     assert (values["lu_b_violations"], values["wide_metal_violations"]) == EXPECTED[name]
 
 
-def test_garbled_layout_fails(cases):
-    result = run_rules(cases / "garbled.gds")
+def test_garbled_layout_fails(cases, netlist):
+    result = run_rules(cases / "garbled.gds", netlist)
     assert result.returncode != 0
     assert "lu_b_violations" not in result.stdout
 
 
-def test_missing_layout_fails(tmp_path):
-    result = run_rules(tmp_path / "none.gds")
+def test_missing_layout_fails(tmp_path, netlist):
+    result = run_rules(tmp_path / "none.gds", netlist)
     assert result.returncode != 0
     assert "lu_b_violations" not in result.stdout
+
+
+def test_netlist_of_another_cell_fails(cases, tmp_path):
+    other = tmp_path / "other.spice"
+    other.write_text(".subckt other a b\n.ends\n")
+    result = run_rules(cases / "tie_inside.gds", other)
+    assert result.returncode != 0
+    assert "lu_b_violations" not in result.stdout
+
+
+def test_missing_netlist_fails(cases, tmp_path):
+    result = run_rules(cases / "tie_inside.gds", tmp_path / "none.spice")
+    assert result.returncode != 0
