@@ -60,7 +60,8 @@ Xarray xh xl h0 h1 h2 h3 l0 l1 l2 l3 d0 d1 d2 d3 sp2 sp3 sp4 sp5 vcm vdd 0 cdac
 * The comparator's clock stays low and its other input sits on an ideal source.
 Vin_full in_full_src 0 {vin}
 Rin_full in_full_src in_full 1k
-Vsample_full sample_full 0 PWL(0 {vdd} {t3} {vdd} {t3+edge} 0)
+* The samplers hold for the first 40 ns so their bootstrap capacitors charge, as in a conversion's reset
+Vsample_full sample_full 0 PWL(0 0 40n 0 {40n+edge} {vdd} {t3} {vdd} {t3+edge} 0)
 Xsample_h in_full xh_full sample_full vdd 0 sampler
 Xsample_l in_full xl_full sample_full vdd 0 sampler
 Vother other 0 {vin}
@@ -71,7 +72,10 @@ Cpins_n outn 0 30f
 Xfull xh_full xl_full h0 h1 h2 h3 l0 l1 l2 l3 d0 d1 d2 d3 sp2 sp3 sp4 sp5 vcm vdd 0 cdac
 
 .save v(xl) v(xarray.y) v(xl_full) v(xfull.y)
-.tran 200p {tend}
+* Start from charged supplies and skip the operating point, which ngspice cannot find at
+* ss_cold with the samplers' isolated wells floating on the top plates.
+.ic v(vdd)={vdd} v(vcm)={vcm}
+.tran 200p {tend} uic
 
 .control
 set cx_list = ( )
