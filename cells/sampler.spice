@@ -8,10 +8,12 @@ XMinp2 sample_p sample_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29
 XMinn2 sample_p sample_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u $ drives the kick device and two inverters
 
 * discharge enable
-* The long pull-down lets gate_low fall slowly at the start of tracking, which keeps its
-* coupling from driving the gate below ground.
-XMinp3 gate_low sample_p vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.435p ad=0.435p ps=3.58u pd=3.58u $ wide, sets the sampling edge
-XMinn3 gate_low sample_p vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u $ long, slow fall
+* gate_low is driven from delay_p and falls slowly, so the discharge path still holds the gate
+* at ground while pass_gate kicks, and its own coupling is small. Either edge alone drove the
+* gate about 20 mV below ground, which put a reset XH more than 1.5 V above it. Both devices
+* take delay_p, because a floating gate_low is coupled above vdd by sample_p.
+XMinp3 gate_low delay_p vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.435p ad=0.435p ps=3.58u pd=3.58u $ wide, sets the sampling edge
+XMinn3 gate_low delay_p vss vss sg13_lv_nmos w=0.15u l=1.5u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u $ long, fall of about 1 ns
 
 * bottom plate and body enable
 * Three minimum stages delay bottom_n both ways. In hold the bottom plate and the switch
@@ -36,7 +38,7 @@ XMbottom boot_bottom bottom_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p
 XMpass gate pass_gate boot_top boot_top sg13_lv_pmos w=0.15u l=2u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u $ slow gate rise
 XMinput vin gate boot_bottom vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u $ holds the bottom plate on vin while tracking
 XMfollow pass_gate gate boot_bottom vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u $ keeps pass_gate on the bottom plate, so XMpass never sees vdd plus vin
-XMkick pass_gate sample_p boot_bottom vss sg13_lv_nmos w=0.3u l=0.26u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u $ slow, so pass_gate couples little into the gate
+XMkick pass_gate sample_p boot_bottom vss sg13_lv_nmos w=0.3u l=0.26u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u $ slow, so pass_gate couples little into the gate, and no longer, since that costs tracking
 XMrelease pass_gate gate boot_top boot_top sg13_lv_pmos w=0.2u l=0.26u ng=1 as=0.058p ad=0.058p ps=0.98u pd=0.98u $ weak, so the kick wins
 
 * gate discharge path
