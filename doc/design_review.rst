@@ -140,8 +140,11 @@ numbered R2 come from a second reading of the plan.
      - Once the array is drawn, its ``layout`` key makes every deck, levels too,
        simulate the extracted array. Until then a green ``levels_corners``
        counts only for the schematic.
-     - Not built yet. The rule and the case stand under ``cdac_layout`` in
-       ``signoff/pending``.
+     - Every whole-converter deck now simulates the extracted array
+       (``layout`` key of cdac in ``signoff/jasmine.toml``). ``make y-wiring``
+       runs the typical levels on the schematic array with and without three
+       units on Y (``tests/cases/y_wiring.patch`` applied to a copy): the code
+       error moved from 0.53 to 1.67 LSB, so the rows see such wiring.
    * - R3.2
      - ``power_slow`` read 23.1 of 25 uW on a figure that left out the
        ungated clock net and the loads of the 54 logic outputs, and the logic
