@@ -16,6 +16,10 @@ Each entry is a design or bench that did not work, why, and what changed.
 
 **Tracking traded against droop.** Tracking missed its row (0.19 LSB at ss_cold against 0.1) after the switch was cut from 0.8 to 0.56 um to hold droop at ff_hot (0.236 of 0.25 LSB), and the pending note blamed the falling gate drive. With the switch's body tied to vin in a trial, the error at ss_cold fell to 0.049 LSB at the same width, so the body effect was the cause. The switch now sits in an isolated p-well whose body follows vin while tracking and is grounded in hold, so the off switch leaks as before. Tracking then hardly depends on width, and a 0.42 um switch gives 0.043 LSB at ss_cold and 0.18 LSB of droop at ff_hot (signoff sim sampler_track and sampler_droop, schematic).
 
+**Gate below ground as tracking starts.** The sine bench (stress_sine, 0 dBFS near Nyquist) read 1.505 V at ff_hot and 1.504 V at ss_cold on the high-half switch, gate to source: XH still stood at +1.486 V from the reset while the gate dipped 19 to 26 mV below ground as the kick device fired. The discharge enable now follows the delayed sample signal and falls over about 1 ns, so the discharge path still holds the gate when the kick arrives, and the dip is 13 mV at ff_hot and 6 mV at ss_cold (1.499 and 1.485 V, signoff sim stress_sine, schematic sampler). The slower hold edge cost tracking at tt and ff_hot (0.080 and 0.111 LSB).
+
+**Both halves at their reset extremes on one input.** sampler_droop holds XH at +1.47 V and XL at -0.5 V on the same input, and at tt and ss_cold one switch then sees 1.51 and 1.53 V: with 0 V in, the low half turns on first and pulls the input 53 to 61 mV below ground through the 1 kOhm source, and with vref in, the low half at -0.52 V stands 1.52 V from the input while holding. The row had been judged at ff_hot only, on the belief that the excursions bind there. In the whole converter one side never has both halves at their extremes at once (the half near 0 V has its other half near +0.46 V), and the converter rows read at most 1.499 V. The row is now judged at every corner and stands in signoff/pending.
+
 ## Array and drivers
 
 **Sp4 with its gate at vdd could not settle.** At X = 0.47 to 0.49 V with 1.08 V at -40 C, an NMOS needs about 28 kOhm um, so the T-switch time constant was over 10 ns for any width inside the top-plate capacitance budget. A gate booster now precharges the Sp4 gate to vcm and lifts it with a switched capacitor, which gives about 5 kOhm for the pair.
@@ -25,6 +29,12 @@ Each entry is a design or bench that did not work, why, and what changed.
 **Interlocked driver too slow to simulate.** The first driver enabled each of its three switches only after the other two had opened, with 42 devices a cell. The 24 drivers were 80% of the devices of the converter, and the typical levels run took 18.5 CPU minutes. A 16-device driver with plain decoding (one inverter for vref, two for vss, a NOR and an inverter for the vcm gate) keeps the switch sizes. The settling chain at ss_cold still passes (0.20, 0.10 and 0.05 LSB for the cycle 4, 5 and 6 steps).
 
 **Bench errors.** The first settle bench read the cycle 6 final value after the reset had begun, and its 20 ps time step made a run take 15 minutes. The first top-plate capacitance reading was skewed by slow drift of X across its 125 ns windows, so the bench now subtracts the drift before each step.
+
+**Top-plate wiring four times its budget.** On the first drawn array the whole top plate carried 0.97 to 1.09 Cu of undriven capacitance, against 0.35 to 0.40 Cu on the schematic and the plan's 0.5 Cu. Magic gives each um of TopMetal1 edge about 37 aF, the two X strips came to about 0.19 Cu, the TopMetal2 exits to 0.07 Cu and B's track with the bridge plate to 0.09 Cu. Routing B straight from the bridge's corner to its switches, with Sp3 turned so its B side meets Sp2's, brought it to 0.83 Cu at tt and 0.93 Cu at ff_hot (signoff sim cdac_cap, extracted array). About 0.2 Cu of what remains is the top plates' own capacitance to substrate in the extraction, which no routing removes. The row stays open in signoff/pending. The converter's gain error grows with it (3.7% at tt and 4.3% at ff_hot on the first drawn array), so the codes at 0.95 of full scale come within 4 to 7 LSB of the ends.
+
+**Array benches that assumed an ideal bridge.** cdac_cap and array_parasitics solved for Cx and Cy with the bridge fixed at one unit. On the drawn array the wiring between X and Y adds about 3% to the bridge, and the D plates couple to X directly, so Cy came out negative. Both benches now solve for the bridge, Cx, Cy and the direct coupling from the two steps.
+
+**cdac_cap sampled without a hold phase.** The full chain of cdac_cap raised sample at time zero, so the bootstrap capacitors never charged, and at ss_cold the samplers barely tracked (X held 0.56 V for a 0.3 V input, and the operating point failed at the isolated well of the new sampler). The samplers now hold for 40 ns first, and the run starts from charged supplies.
 
 ## Logic
 
