@@ -29,8 +29,8 @@ XCarrayn inn 0 cap_cmim w=16.3u l=16.3u
 xdut inp inn clk outp outn vdd 0 comparator
 
 * logic pin load
-Cpinp outp 0 3f
-Cpinn outn 0 3f
+Cpinp outp 0 30f
+Cpinn outn 0 30f
 
 * Tighten reltol because at 1e-4 the truncation error scatters balanced decisions over
 * +-0.4 mV, which hides the offset being measured.
@@ -39,58 +39,51 @@ Cpinn outn 0 3f
 
 .control
 save outp dmv vdd
+set offsets = ( )
+foreach level 0.5 0.24 0.01
+  * coarse ramp, 2 mV steps over +-59 mV
+  alterparam cm=$level
+  alterparam dstart=-59
+  alterparam dstep=2
+  alterparam nconv=6
+  reset
+  run
+  let half = 0.5*v(vdd)[0]
+  set half = $&half
+  meas tran tcoarse when v(outp)=$half rise=1 from=141n
+  meas tran dcoarse find v(dmv) at=tcoarse
+  let fine = dcoarse - 2.2
+  set fine = $&fine
 
-* coarse ramp at 0.5 V, 2 mV steps over +-59 mV
-alterparam cm=0.5
-alterparam dstart=-59
-alterparam dstep=2
-alterparam nconv=6
-reset
-run
-let half = 0.5*v(vdd)[0]
-set half = $&half
-meas tran tcoarse1 when v(outp)=$half rise=1 from=141n
-meas tran dcoarse1 find v(dmv) at=tcoarse1
-let fine = dcoarse1 - 2.2
-set fine = $&fine
+  * fine ramp, 0.1 mV steps from 2.2 mV below the coarse flip
+  alterparam dstart=$fine
+  alterparam dstep=0.1
+  alterparam nconv=3
+  reset
+  run
+  meas tran tfine when v(outp)=$half rise=1 from=141n
+  meas tran dfine find v(dmv) at=tfine
+  let offset = dfine - 0.05
+  echo "cm $level: offset $&offset mV"
+  set offsets = ( $offsets $&offset )
+end
 
-* fine ramp at 0.5 V, 0.1 mV steps from 2.2 mV below the coarse flip
-alterparam dstart=$fine
-alterparam dstep=0.1
-alterparam nconv=3
-reset
-run
-meas tran tfine1 when v(outp)=$half rise=1 from=141n
-meas tran dfine1 find v(dmv) at=tfine1
-let offset = dfine1 - 0.05
-set offset = $&offset
-
-* coarse ramp at 0.05 V, 2 mV steps over +-59 mV
-alterparam cm=0.05
-alterparam dstart=-59
-alterparam dstep=2
-alterparam nconv=6
-reset
-run
-meas tran tcoarse2 when v(outp)=$half rise=1 from=141n
-meas tran dcoarse2 find v(dmv) at=tcoarse2
-let fine = dcoarse2 - 2.2
-set fine = $&fine
-
-* fine ramp at 0.05 V, 0.1 mV steps from 2.2 mV below the coarse flip
-alterparam dstart=$fine
-alterparam dstep=0.1
-alterparam nconv=3
-reset
-run
-meas tran tfine2 when v(outp)=$half rise=1 from=141n
-meas tran dfine2 find v(dmv) at=tfine2
-let offset2 = dfine2 - 0.05
-* the size of the shift, which the model takes with either sign
-let shift = abs(offset2 - $offset)
-
-echo "offset_mv = $offset"
-echo "offset_cm005_mv = $&offset2"
+* report each common mode, the worst one and the shifts from 0.5 V
+let cm050 = $offsets[1]
+let cm024 = $offsets[2]
+let cm001 = $offsets[3]
+let worst = cm050
+if abs(cm024) > abs(worst)
+  let worst = cm024
+end
+if abs(cm001) > abs(worst)
+  let worst = cm001
+end
+let shift = max(abs(cm024 - cm050), abs(cm001 - cm050))
+echo "offset_cm050_mv = $&cm050"
+echo "offset_cm024_mv = $&cm024"
+echo "offset_cm001_mv = $&cm001"
+echo "offset_mv = $&worst"
 echo "shift_mv = $&shift"
 .endc
 .end

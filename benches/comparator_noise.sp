@@ -2,10 +2,10 @@ Comparator input-referred noise estimate
 .param period=31.25n cm=0.5 hold=0 clock=0
 
 * Estimate, not a noise simulation of the clocked circuit. A transient at balanced inputs gives
-* the integration time (clk rising to la at 50 mV) and the level of p and q halfway through it.
-* .noise then runs with clk held high and p, q, la and lb held at those levels by noiseless
-* 1 mS behavioural conductances, and the input-referred density is weighted by the sinc squared of an
-* integrator over that time and integrated from 10 kHz.
+* the integration time (clk rising to la falling to three quarters of the supply) and the level
+* of p and q halfway through it. .noise then runs with clk held high, p and q held at that level and la and lb
+* at the supply by noiseless 1 mS behavioural conductances, and the input-referred density is
+* weighted by the sinc squared of an integrator over that time and integrated from 10 kHz.
 
 * supplies
 vsupply vsupply 0 {vdd}
@@ -24,19 +24,19 @@ vinn inn 0 dc {cm}
 xdut inp inn clk outp outn vdd 0 comparator
 
 * logic pin load
-Cpinp outp 0 3f
-Cpinn outn 0 3f
+Cpinp outp 0 30f
+Cpinn outn 0 30f
 
 * hold network for .noise, open in the transient
 vhold holdlevel 0 {hold}
 bgain gain 0 v = {clock}/{vdd}
 bholdp xdut.p 0 i = 1m*v(gain)*(v(xdut.p) - v(holdlevel))
 bholdq xdut.q 0 i = 1m*v(gain)*(v(xdut.q) - v(holdlevel))
-bholdla xdut.la 0 i = 1m*v(gain)*v(xdut.la)
-bholdlb xdut.lb 0 i = 1m*v(gain)*v(xdut.lb)
+bholdla xdut.la 0 i = 1m*v(gain)*(v(xdut.la) - v(vdd))
+bholdlb xdut.lb 0 i = 1m*v(gain)*(v(xdut.lb) - v(vdd))
 
 .option reltol=1e-5
-.tran 0.02n 15n
+.tran 0.02n 25n
 
 .control
 save clk xdut.p xdut.la
@@ -50,13 +50,15 @@ foreach level 0 0.24 0.5
   run
   let half = 0.5*v(vsupply)[0]
   meas tran clkrise when v(clk)=$&half rise=1
-  meas tran latchstart when v(xdut.la)=0.05 rise=1
+  let latchlevel = 0.75*v(vsupply)[0]
+  meas tran latchstart when v(xdut.la)=$&latchlevel fall=1
   let integration = latchstart - clkrise
   let middle = clkrise + integration/2
   meas tran pmiddle find v(xdut.p) at=$&middle
   set integration = $&integration
   set pmiddle = $&pmiddle
-  set vddvalue = $&v(vsupply)[0]
+  let vddnow = v(vsupply)[0]
+  set vddvalue = $&vddnow
 
   * input-referred density at that point
   alterparam clock=$vddvalue
