@@ -5,7 +5,8 @@ The plan was reviewed before design by reviewers who worked concrete cases
 through it. Each row gives the failing case they showed, its severity, the fix
 that the design carries, and the run that covers it. Where that run is not built
 yet, the row says so, and the part stands in ``signoff/pending``. Rows
-numbered R2 come from a second reading of the plan.
+numbered R2 come from a second reading of the plan, and rows numbered R3 from
+the review of the first cut.
 
 .. list-table::
    :header-rows: 1
@@ -145,6 +146,26 @@ numbered R2 come from a second reading of the plan.
        runs the typical levels on the schematic array with and without three
        units on Y (``tests/cases/y_wiring.patch`` applied to a copy): the code
        error moved from 0.53 to 1.67 LSB, so the rows see such wiring.
+   * - R3.1
+     - The comparator's offset moved with common mode: sigma 3.0 mV at 0.5 V
+       and 6.4 mV at 0.05 V over 30 samples, a shift of up to 11.4 mV, which
+       the later decisions at about K|vd|/2 turn into an even-order code error
+       (4.12 LSB in one of three whole-converter samples). A fourth sample run
+       stopped at 222 ns with 'timestep too small'.
+     - Serious
+     - A two-latch comparator: the PMOS pair, fed by a long tail device that
+       keeps it near weak inversion at every common mode, integrates onto its
+       drains, where a first latch of long NMOS regenerates while the pair is
+       still saturated, and a second latch precharged high drives the SR
+       latch through buffers and shuts the tail off once it decides.
+       ``comparator.offset_mv`` is the offset at whichever of 0.01, 0.24 and
+       0.5 V gives the largest size. The run that stopped was a numerical
+       failure of the 1 ns step in the latch's regeneration (it ran through
+       with reltol 1e-5, trapezoidal integration or a 0.5 ns step), and the
+       whole-converter decks now limit the step to 0.5 ns.
+     - ``comparator`` (30 samples, rows ``comparator_offset`` and
+       ``comparator_shift``), ``levels`` with three samples (row
+       ``levels_mismatch``), ``make levels-seeds`` (doc/levels_mismatch.md).
    * - R3.2
      - ``power_slow`` read 23.1 of 25 uW on a figure that left out the
        ungated clock net and the loads of the 54 logic outputs, and the logic
@@ -161,6 +182,18 @@ numbered R2 come from a second reading of the plan.
        4 fF, 0.2 uW) is not counted by OpenSTA, which takes the clock as
        ideal. The routed clock tree is not built yet (``flow`` in
        ``signoff/pending``).
+   * - R3.3
+     - Tracking missed (0.19 LSB at ss_cold) because the switch was cut to
+       0.56 um to hold droop at ff_hot, and a wider switch alone gave 0.34 LSB
+       of droop.
+     - Minor
+     - The cause was the body effect, not the gate drive. The switch sits in an
+       isolated p-well whose body follows vin while tracking and is grounded
+       in hold, so a 0.42 um switch tracks and leaks less. The benches start
+       from initial conditions.
+     - ``sampler_track`` (row ``sampler_tracking``, now at every corner),
+       ``sampler_droop`` (rows ``sampler_droop`` and ``sampler_stress``),
+       ``stress_sine``.
    * - R3.4
      - The settle bench compared each step with its own value 141 ns later, so
        a vcm switch that never conducts would read 0 LSB.
@@ -197,3 +230,11 @@ numbered R2 come from a second reading of the plan.
        done.
      - ``levels``, whose post script expects done 14.5 cycles after the start
        of each conversion and fails on any other.
+   * - R3.9
+     - ``comparator_speed`` loaded the outputs with 3 fF and timed the second
+       decision of a burst, while the logic pins are 30 fF and b1 after the
+       six idle cycles is the slowest case.
+     - Minor
+     - The bench loads 30 fF and times b1 after the idle cycles at 0.5 and
+       0.01 V common mode as well as the decisions within a burst.
+     - ``comparator_speed`` (row ``comparator_delay``).

@@ -36,6 +36,10 @@ Each entry is a design or bench that did not work, why, and what changed.
 
 **cdac_cap sampled without a hold phase.** The full chain of cdac_cap raised sample at time zero, so the bootstrap capacitors never charged, and at ss_cold the samplers barely tracked (X held 0.56 V for a 0.3 V input, and the operating point failed at the isolated well of the new sampler). The samplers now hold for 40 ns first, and the run starts from charged supplies.
 
+## Comparator
+
+**Offset that moved with common mode.** The StrongARM comparator with a clocked PMOS tail gave an offset sigma of 3.0 mV at 0.5 V common mode and 6.4 mV at 0.05 V over 30 samples, and a shift of up to 11.4 mV, while every decision after b1 is taken at about K|vd|/2. A gain probe showed the gain ahead of the latch falling from 5.7 at 0.5 V to 1.0 at 0.01 V, because the pair ran into triode before the latch engaged. A first latch of long, low-threshold NMOS on the pair's drains brought the worst shift to 1.2 mV in 10 samples, and larger latch devices to about 1.0 mV. The rest was hysteresis: the SR latch loaded the second latch and its stored state coupled back, about 0.7 mV at the input. Buffer inverters between them removed it, and the worst shift over 30 samples is 0.8 mV with an offset sigma of 2.36 mV (signoff sim comparator, 30 samples at tt, schematic). A wider pair (6 um) gave 0.68 mV but 1 fF more on the top plate, which its budget can't take.
+
 ## Logic
 
 **Logic power of 97 uW.** In the first cut every one of the 40 registers was clocked in every cycle at fast speed, about 1.8 uW each at 32 MHz in OpenSTA with the typical Liberty. The output register and the speed register now sit behind a clock gate that opens once a conversion, the decision register is clocked by the comparator clock (ten cycles of sixteen), and the period counter has a gate that opens at the end of cycle 15. The logic power fell to 65 uW in a co-simulation with the comparator held low.
