@@ -9,7 +9,7 @@ XMinn2 sample_p sample_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0
 
 * discharge enable
 * gate_low is a NAND of sample_p and delay_p. It rises from sample_p, so the hold edge is
-* fast and the sampling instant does not move with vin. It falls only after delay_p and
+* fast and its timing depends little on vin. It falls only after delay_p and
 * slowly, so the discharge path still holds the gate at ground while pass_gate kicks. A
 * faster fall, or one from sample_p, drove the gate about 20 mV below ground, which put a
 * reset XH more than 1.5 V above it. XMinp7 keeps gate_low from floating between the two.
