@@ -32,6 +32,30 @@ def read_figures(log_text):
     return found
 
 
+def read_run_logs(folder):
+    """Text of a run's simulator log and its post script's log, empty if neither exists."""
+    import os
+
+    text = ""
+    for name in ("run.log", "post.log"):
+        path = os.path.join(folder, name)
+        if os.path.exists(path):
+            with open(path, errors="replace") as handle:
+                text += handle.read() + "\n"
+    return text
+
+
+def netlist_words(config_path):
+    """How a configuration simulates the array: extracted where cdac has a layout."""
+    import tomllib
+
+    with open(config_path, "rb") as handle:
+        config = tomllib.load(handle)
+    if any(cell.get("layout") for cell in config.get("cell", [])):
+        return "the extracted array and the other blocks' schematics"
+    return "the schematics"
+
+
 def read_codes(code_text, starts_ns):
     """One code for each conversion start in starts_ns, matched by the time of done."""
     codes = [None] * len(starts_ns)

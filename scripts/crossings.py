@@ -5,7 +5,7 @@ import os
 import sys
 import tomllib
 
-from conversions import BenchError, read_figures
+from conversions import BenchError, netlist_words, read_figures, read_run_logs
 
 HEADER = """# Crossings
 
@@ -27,18 +27,12 @@ def read_config(path):
     rows = config.get("spec", [])
     if not corners or not benches or not rows:
         raise BenchError(f"{path}: needs corners, benches and rows")
-    layout = any(cell.get("layout") for cell in config.get("cell", []))
-    return corners, benches, rows, layout
+    return corners, benches, rows
 
 
 def read_run(folder):
     """Figures printed by a run and its post script; a run that printed none has failed."""
-    text = ""
-    for name in ("run.log", "post.log"):
-        path = os.path.join(folder, name)
-        if os.path.exists(path):
-            with open(path, errors="replace") as handle:
-                text += handle.read() + "\n"
+    text = read_run_logs(folder)
     if not text.strip():
         raise BenchError(f"{folder}: no log")
     figures = read_figures(text)
@@ -82,10 +76,9 @@ def limit_text(row):
 
 
 def report(config_path, run_root):
-    corners, benches, rows, layout = read_config(config_path)
+    corners, benches, rows = read_config(config_path)
     figures, failures = collect(run_root, corners, benches)
-    netlist = "the extracted array and the other blocks' schematics" if layout else "the schematics"
-    lines = [HEADER.format(folder=run_root, netlist=netlist), "## Rows", ""]
+    lines = [HEADER.format(folder=run_root, netlist=netlist_words(config_path)), "## Rows", ""]
     lines.append("| Row | Limit | " + " | ".join(corners) + " |")
     lines.append("|---|---|" + "---|" * len(corners))
     misses = []

@@ -7,7 +7,7 @@ import sys
 import numpy as np
 
 from conversions import SAMPLE_OFFSET_NS, BenchError, read_codes, read_inputs
-from stress import load as load_stress, worst_device
+from stress import report_worst
 
 CONVERSIONS = 9
 FIRST_START_NS = 93.75
@@ -52,9 +52,7 @@ def main(argv):
         print(f"{name} = {value:.4f}")
 
     # Worst device on the top plates over the whole run
-    device, volts = worst_device(load_stress(os.path.join(run_dir, "stress.txt")))
-    print(f"levels: worst device on the top plates is {device}", file=sys.stderr)
-    print(f"x_device_max_v = {volts:.4f}")
+    report_worst(run_dir, "levels", "x_device_max_v")
     return 0
 
 

@@ -4,9 +4,8 @@
 import os
 import re
 import sys
-import tomllib
 
-from conversions import BenchError, read_figures
+from conversions import BenchError, netlist_words, read_figures, read_run_logs
 
 LIMIT_LSB = 2.0
 HEADER = """# Whole converter over mismatch
@@ -30,12 +29,7 @@ def sample_key(name):
 
 def read_sample(folder):
     """Figures of one sample, or the simulator's reason for stopping."""
-    text = ""
-    for name in ("run.log", "post.log"):
-        path = os.path.join(folder, name)
-        if os.path.exists(path):
-            with open(path, errors="replace") as handle:
-                text += handle.read() + "\n"
+    text = read_run_logs(folder)
     if not text.strip():
         return None, "no log"
     figures = read_figures(text)
@@ -73,12 +67,6 @@ def report(run_root, netlist):
     return "\n".join(lines) + "\n", misses
 
 
-def netlist_words(config_path):
-    with open(config_path, "rb") as handle:
-        config = tomllib.load(handle)
-    if any(cell.get("layout") for cell in config.get("cell", [])):
-        return "the extracted array and the other blocks' schematics"
-    return "the schematics"
 
 
 def main(argv):

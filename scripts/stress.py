@@ -50,3 +50,13 @@ def worst_device(nodes):
         if value > worst_value:
             worst_name, worst_value = name, value
     return worst_name, worst_value
+
+
+def report_worst(run_dir, label, figure):
+    """Print the worst device of a run's stress.txt as a figure, naming the device on stderr."""
+    import os
+    import sys
+
+    device, volts = worst_device(load(os.path.join(run_dir, "stress.txt")))
+    print(f"{label}: worst device on the top plates is {device}", file=sys.stderr)
+    print(f"{figure} = {volts:.4f}")

@@ -5,7 +5,7 @@ import os
 import sys
 
 from conversions import SAMPLE_OFFSET_NS, BenchError, ideal_code, read_codes, read_inputs
-from stress import load as load_stress, worst_device
+from stress import report_worst
 
 CONVERSIONS = 5
 FIRST_START_NS = 93.75
@@ -37,9 +37,7 @@ def main(argv):
     print(f"code_deviation_lsb = {worst_code_error}")
 
     # Worst device on the top plates over the whole run
-    device, volts = worst_device(load_stress(os.path.join(run_dir, "stress.txt")))
-    print(f"stress_sine: worst device on the top plates is {device}", file=sys.stderr)
-    print(f"device_max_v = {volts:.4f}")
+    report_worst(run_dir, "stress_sine", "device_max_v")
     return 0
 
 
