@@ -64,9 +64,15 @@ You need the `signoff` command, which is the project's sign-off: its last line s
 
 | Command | What it does |
 |---|---|
-| `make` | Synthesises the logic, builds the co-simulation image and runs the eight typical conversions, printing their codes and the code error |
-| `make check` | Runs the tests of the measurement scripts and the whole `signoff run signoff/jasmine.toml` |
+| `make` | Synthesises the logic, draws the array, builds the co-simulation image and runs the eight typical conversions, printing their codes and the code error |
+| `make gds` | Draws one side of the capacitor array into build/gds/cdac.gds |
+| `make check` | Runs the tests of the measurement scripts and the whole `signoff run` of signoff/cdac.toml and signoff/jasmine.toml |
+| `make crossings` | Runs each block's shortest bench at the crossings of the corners and writes doc/crossings.md |
+| `make levels-seeds` | Runs the whole converter over more mismatch samples (`SEEDS`, 11 by default) and writes doc/levels_mismatch.md |
+| `make y-wiring` | Runs the typical levels on the schematic array with and without three units of wiring on Y |
 | `make plot` | Redraws doc/conversion.png from the waveforms of the last `make` |
+
+You also need Magic and the KLayout Python module (`$PYTHON_EXE`) for the array and its rule script.
 
 The test command is `make check`. CI runs it through `.ci/run`.
 
@@ -75,11 +81,13 @@ The test command is `make check`. CI runs it through `.ci/run`.
 | Folder | Contents |
 |---|---|
 | cells | Hand-written SPICE subcircuits: sampler, cdac, dac_driver, comparator, and adc_analog, which wires them |
+| layout | Magic script that draws one side of the capacitor array with its switches |
 | rtl | sar_logic and its clock gate |
 | synth | Yosys script and the OpenSTA power script |
 | sim | Wrapper of the synthesised netlist for d_cosim |
 | benches | ngspice decks, one a bench |
-| scripts | Post scripts of the benches, and the plot script |
-| tests | pytest tests of the scripts |
-| signoff | Sign-off configuration, the copy of the specification's limits, and the pending list |
-| doc | Design review table, design failures, plots |
+| scripts | Post scripts of the benches, the rule script, the record generators and the plot scripts |
+| tests | pytest tests of the scripts; tests/cases holds the planted faults, the Y wiring patch and the generator of the rule script's layouts |
+| signoff | Sign-off configurations, the copy of the specification's limits, and the pending list |
+| crossings | The configuration of the crossing corners, which CI does not run |
+| doc | Design review table, design failures, records and plots |
