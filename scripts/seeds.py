@@ -47,7 +47,7 @@ def report(run_root, netlist):
     names = sorted(os.listdir(bench_folder), key=sample_key)
     if not names:
         raise BenchError(f"{bench_folder}: no levels runs")
-    lines = [HEADER.format(count=len(names), folder=run_root, netlist=netlist, limit=LIMIT_LSB),
+    lines = [HEADER.format(count=sum(name != "tt" for name in names), folder=run_root, netlist=netlist, limit=LIMIT_LSB),
              "| Run | Code error (LSB) | Gain error (%) | Offset (LSB) | Worst top-plate device (V) | Result |",
              "|---|---|---|---|---|---|"]
     misses = 0

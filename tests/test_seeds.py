@@ -35,6 +35,7 @@ def test_met_missed_and_stopped_runs_are_listed_in_order(tmp_path):
     assert rows[2].startswith("| tt_sample_10 | 4.12 |") and rows[2].endswith("| missed |")
     assert misses == 2
     assert "1 of 3 runs meet 2 LSB." in text
+    assert "--samples 2`" in text
 
 
 def test_limit_is_inclusive_and_not_doubled(tmp_path):
