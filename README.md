@@ -34,27 +34,39 @@ code[9:0] changes on a rising clock edge in cycle 14 and done rises on the falli
 
 ## Results
 
-All figures below come from the schematic, because no block is drawn yet, and from one whole `signoff run signoff/jasmine.toml` as `make check` runs it (named "sign-off run" in the table). The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 85 C). The run prints the full table, and `signoff/pending` lists every row that is not met and every part that is not built. No figure comes from the model or from an extracted layout yet.
+The figures below come from one whole `signoff run` of signoff/jasmine.toml and signoff/cdac.toml at commit e23fa14, as `make check` runs them ("sign-off run" in the table), and from the make targets named. The capacitor array is simulated as drawn and extracted (capacitance only) in every deck that holds it. The sampler, comparator and drivers are simulated from their schematics, because they are not drawn yet. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 85 C). No figure comes from the model, which is not built yet. `signoff/pending` lists every row that is not met and every part that is not built.
 
 | Figure | Limit | Value | Corner | Run |
 |---|---|---|---|---|
-| Code error over the eight levels, best-fit gain and offset removed | 2 LSB | 0.44 LSB | tt | sign-off run, levels |
-| Code error over the eight levels, worst corner | 2 LSB | 0.49 LSB | ff_hot | sign-off run, levels (schematic array, not the extracted one that the specification asks for) |
-| Gain error | reported | +1.8 to +2.4% | all | sign-off run, levels |
-| Power, 2 MS/s | 120 uW | 70.4 uW | tt | sign-off run, power_fast |
-| Power, 250 kS/s | 25 uW | 23.1 uW | tt | sign-off run, power_slow |
+| Code error over the eight levels, best-fit gain and offset removed | 2 LSB | 0.18 LSB | tt | sign-off run, levels |
+| Code error over the eight levels, worst corner | 2 LSB | 0.18 LSB | ff_hot | sign-off run, levels |
+| Code error with mismatch, worst of 3 samples | 2 LSB | 0.65 LSB | tt | sign-off run, levels |
+| Code error with mismatch, worst of 9 samples | 2 LSB | 0.65 LSB | tt | `make levels-seeds`, doc/levels_mismatch.md |
+| Gain error | reported | +3.3 to +4.2% | all | sign-off run, levels |
+| Power, 2 MS/s | 120 uW | 80.9 uW | tt | sign-off run, power_fast |
+| Power, 250 kS/s | 25 uW | 16.6 uW | tt | sign-off run, power_slow |
 | First code after power-down against the third | 1 LSB | 0 LSB | all | sign-off run, wake |
-| Comparator offset, sigma of 30 samples at 0.5 V common mode | 4 mV | 3.0 mV | tt | sign-off run, comparator |
-| Comparator offset shift from 0.5 V to 0.05 V common mode, worst sample | 1 mV | 11.4 mV (missed) | tt | sign-off run, comparator |
-| Comparator noise, estimate from .noise | 350 uV | 320 uV; 400 uV at ff_hot (missed) | tt | sign-off run, comparator_noise |
-| Comparator decision of 1 mV | 12 ns | 9.0 ns | ss_cold | sign-off run, comparator_speed |
-| Sampler tracking error, full-scale sine near Nyquist | 0.1 LSB | 0.19 LSB (missed) | ss_cold | sign-off run, sampler_track |
-| Sampler droop over the ten decisions | 0.25 LSB | 0.24 LSB | ff_hot | sign-off run, sampler_droop |
-| Settling at XL 14 ns after the edge, cycles 4, 5 and 6 | 0.5 LSB | 0.20, 0.10, 0.05 LSB | ss_cold | sign-off run, settle |
-| Undriven top-plate capacitance with samplers and comparator | 0.5 Cu | 0.47 Cu | ff_hot | sign-off run, cdac_cap |
-| Worst voltage across a device on a top plate, eight levels | 1.5 V | 1.48 V | ff_hot | sign-off run, levels |
+| Comparator offset, sigma of 30 samples at the worst of 0.01, 0.24 and 0.5 V common mode | 4 mV | 2.36 mV | tt | sign-off run, comparator |
+| Comparator offset shift from 0.5 V to 0.24 V and 0.01 V, worst of 30 samples | 1 mV | 0.8 mV | tt | sign-off run, comparator |
+| Comparator noise, estimate from .noise | 350 uV | 261 uV; 338 uV at ff_hot | all | sign-off run, comparator_noise |
+| Comparator decision of 1 mV into 30 fF, b1 after the idle cycles included | 12 ns | 11.0 ns | ss_cold | sign-off run, comparator_speed |
+| Sampler tracking error, full-scale sine near Nyquist, worst single side | 0.1 LSB | 0.044 LSB | ss_cold | sign-off run, sampler_track |
+| Sampler droop over the ten decisions | 0.25 LSB | 0.18 LSB | ff_hot | sign-off run, sampler_droop |
+| Sampler device voltage with both halves at their reset extremes | 1.5 V | 1.53 V (missed) | ss_cold | sign-off run, sampler_droop |
+| Settling at XL 14 ns after the edge, cycles 4, 5 and 6 | 0.5 LSB | 0.43, 0.23, 0.05 LSB | ss_cold | sign-off run, settle |
+| Each settled step against charge conservation | 8% | 6.8% | ff_hot | sign-off run, settle |
+| Parasitic on Y | 0.3 Cu | 0.24 Cu | ff_hot | sign-off run, cdac_cap |
+| Undriven top-plate capacitance with samplers and comparator | 0.5 Cu | 0.93 Cu (missed) | ff_hot | sign-off run, cdac_cap |
+| Worst voltage across a device on a top plate, eight levels | 1.5 V | 1.45 V | ff_hot | sign-off run, levels |
+| Worst voltage across a device on a top plate, 0 dBFS sine near Nyquist | 1.5 V | 1.47 V | all | sign-off run, stress_sine |
+| Drawn array with its switches, one side | reported (plan 2,500 um2) | 6,773 um2 | | sign-off run of signoff/cdac.toml |
+| Array DRC in the kit's deck, LVS | 0 errors, match | 0, match | | sign-off run of signoff/cdac.toml |
 
-The logic's share of the power (62.9 uW of the 70.4 uW at 2 MS/s, 22.2 uW of the 23.1 uW at 250 kS/s) is OpenSTA's figure for the synthesised netlist with the activity of the same run. That netlist has no clock tree and no wires yet.
+The logic's share of the power (73.2 uW of the 80.9 uW at 2 MS/s, 15.6 uW of the 16.6 uW at 250 kS/s) is OpenSTA's figure for the synthesised netlist with the activity of the same run and each output loaded with the analog pin it drives plus a wiring estimate. That netlist has no clock tree and no wires yet.
+
+The undriven top-plate capacitance of the drawn array is almost twice the plan's budget, because the top-plate wiring adds about 0.5 Cu in the extraction. The converter still works at every corner, but its gain error grows with it, so the codes at 0.95 of full scale come within 5 to 9 LSB of the ends. doc/crossings.md (from `make crossings`) gives each block's shortest bench at the crossing corners: every row holds there except this one.
+
+doc/cdac_layout.png shows the drawn array (`make gds`, then scripts/plot_layout.py).
 
 doc/conversion.png shows one typical conversion at 0.7 of full scale, drawn by `make plot` from a `make` run.
 

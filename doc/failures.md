@@ -16,9 +16,9 @@ Each entry is a design or bench that did not work, why, and what changed.
 
 **Tracking traded against droop.** Tracking missed its row (0.19 LSB at ss_cold against 0.1) after the switch was cut from 0.8 to 0.56 um to hold droop at ff_hot (0.236 of 0.25 LSB), and the pending note blamed the falling gate drive. With the switch's body tied to vin in a trial, the error at ss_cold fell to 0.049 LSB at the same width, so the body effect was the cause. The switch now sits in an isolated p-well whose body follows vin while tracking and is grounded in hold, so the off switch leaks as before. Tracking then hardly depends on width, and a 0.42 um switch gives 0.043 LSB at ss_cold and 0.18 LSB of droop at ff_hot (signoff sim sampler_track and sampler_droop, schematic).
 
-**Gate below ground as tracking starts.** The sine bench (stress_sine, 0 dBFS near Nyquist) read 1.505 V at ff_hot and 1.504 V at ss_cold on the high-half switch, gate to source: XH still stood at +1.486 V from the reset while the gate dipped 19 to 26 mV below ground as the kick device fired. The discharge enable now follows the delayed sample signal and falls over about 1 ns, so the discharge path still holds the gate when the kick arrives, and the dip is 13 mV at ff_hot and 6 mV at ss_cold (1.499 and 1.485 V, signoff sim stress_sine, schematic sampler). The slower hold edge cost tracking at tt and ff_hot (0.080 and 0.111 LSB).
+**Gate below ground as tracking starts.** The sine bench (stress_sine, 0 dBFS near Nyquist) read 1.505 V at ff_hot and 1.504 V at ss_cold on the high-half switch, gate to source: XH still stood at +1.486 V from the reset while the gate dipped 19 to 26 mV below ground as the kick device fired. The discharge enable now follows the delayed sample signal and falls over about 1 ns, so the discharge path still holds the gate when the kick arrives, and the dip is 13 mV at ff_hot and 6 mV at ss_cold (1.499 and 1.485 V, signoff sim stress_sine, schematic sampler). The slower hold edge then cost tracking at tt and ff_hot (0.080 and 0.111 LSB), because it waited for two minimum inverters and opened the switch at a time that depended on vin. The discharge enable is now a NAND of the sample buffer and its delayed copy: it rises straight from the buffer at the hold edge and falls slowly only after the delay. Tracking is 0.026 to 0.044 LSB and the sine stress 1.465 to 1.469 V over the three corners (signoff run).
 
-**Both halves at their reset extremes on one input.** sampler_droop holds XH at +1.47 V and XL at -0.5 V on the same input, and at tt and ss_cold one switch then sees 1.51 and 1.53 V: with 0 V in, the low half turns on first and pulls the input 53 to 61 mV below ground through the 1 kOhm source, and with vref in, the low half at -0.52 V stands 1.52 V from the input while holding. The row had been judged at ff_hot only, on the belief that the excursions bind there. In the whole converter one side never has both halves at their extremes at once (the half near 0 V has its other half near +0.46 V), and the converter rows read at most 1.499 V. The row is now judged at every corner and stands in signoff/pending.
+**Both halves at their reset extremes on one input.** sampler_droop holds XH at +1.47 V and XL at -0.5 V on the same input, and at tt and ss_cold one switch then sees 1.51 and 1.53 V: with 0 V in, the low half turns on first and pulls the input 53 to 61 mV below ground through the 1 kOhm source, and with vref in, the low half at -0.52 V stands 1.52 V from the input while holding. The row had been judged at ff_hot only, on the belief that the excursions bind there. In the whole converter one side never has both halves at their extremes at once (the half near 0 V has its other half near +0.46 V), and the converter rows read at most 1.469 V (signoff run). The row is now judged at every corner and stands in signoff/pending.
 
 ## Array and drivers
 
