@@ -1,7 +1,7 @@
 Both top plates with their samplers and the comparator: held difference after the first step
 
 .include $ROOT/benches/array_steps.inc
-.param vd=0.95 step_p=1 step_n=0
+.param vd=0.85 step_p=1 step_n=0
 .csparam settled={t4+2.9*period}
 
 * Each side's array with its two samplers, and the comparator between the XL halves, as in
@@ -34,8 +34,9 @@ Xside_n xh_n xl_n high_n high_n high_n high_n 0 0 0 0 fine fine fine fine sp2 sp
 
 .control
 set held = ( )
-* Sample both ends of the converter's range, each with its higher side stepped
-foreach level 0.95 -0.95
+* Sample near both ends of the range, each with its higher side stepped. The fit stays off
+* the levels that the agreement bench compares (0.05, 0.4, 0.7 and 0.95 of full scale).
+foreach level 0.85 -0.85
   alterparam vd = $level
   if $level > 0
     alterparam step_p = 1

@@ -64,8 +64,10 @@ module jasmine_model (
   bit    loaded_used[$];
 
   real    vref_v, temp_c;
-  real    cu_ff, cx_ff, cx_hold_ff, cy_ff, cb_ff;
-  real    cap_sigma_pct_um, unit_area_um2;
+  real    cu_ff, cx_ff, cx_hold_ff, cy_ff, cb_ff, bridge_wired_ff;
+  real    cap_sigma_pct;
+  real    wiring_ff[GROUPS];
+  real    direct_ff[4];
   real    track_error_lsb, track_freq_hz, track_amplitude_v, droop_lsb;
   real    offset_cm001_v, offset_cm024_v, offset_cm050_v, noise_v;
   real    decision_delay_ns;
@@ -73,7 +75,7 @@ module jasmine_model (
 
   // Array of each side
   real lsb_v;
-  real track_delay_ns_per_v;
+  real track_delay_ns_per_v2;
   real unit_ff[2][UNITS];
   real group_ff[2][GROUPS];
   real bridge_ff[2];
@@ -95,6 +97,10 @@ module jasmine_model (
 
   // Top plates, for waveform viewers
   real xp_high, xp_low, xn_high, xn_low;
+
+  // Top-plate difference at each comparator clock, when asked for
+  string  residue_path;
+  integer residue_file;
 
   // Clock period, which sets the droop rate
   real clock_edge_ns;
@@ -169,6 +175,12 @@ module jasmine_model (
       10:      return 2;
       default: return 1;
     endcase
+  endfunction
+
+  function string group_name(input int group);
+    string prefix;
+    prefix = (group < 4) ? "h" : (group < 8) ? "l" : "d";
+    return $sformatf("%s%0d", prefix, group % 4);
   endfunction
 
   function int group_node(input int group);
@@ -277,8 +289,12 @@ module jasmine_model (
     cx_hold_ff        = parameter_value("cx_hold_ff");
     cy_ff             = parameter_value("cy_ff");
     cb_ff             = parameter_value("cb_ff");
-    cap_sigma_pct_um  = parameter_value("cap_sigma_pct_um");
-    unit_area_um2     = parameter_value("unit_area_um2");
+    bridge_wired_ff   = parameter_value("bridge_ff");
+    cap_sigma_pct     = parameter_value("cap_sigma_pct");
+    for (int group = 0; group < GROUPS; group++)
+      wiring_ff[group] = parameter_value({"wiring_ff_", group_name(group)});
+    for (int group = 8; group < GROUPS; group++)
+      direct_ff[group - 8] = parameter_value({"direct_ff_", group_name(group)});
     mismatch_state    = seed_value("mismatch_seed");
     track_error_lsb   = parameter_value("track_error_lsb");
     track_freq_hz     = parameter_value("track_freq_hz");
@@ -294,35 +310,39 @@ module jasmine_model (
     for (int index = 0; index < loaded_names.size(); index++)
       if (!loaded_used[index])
         $fatal(1, "jasmine_model: %s in %s is not a parameter of the model", loaded_names[index], parameter_path);
-    if (vref_v <= 0 || cu_ff <= 0 || cx_ff < 0 || cx_hold_ff < 0 || cx_hold_ff > cx_ff || cy_ff < 0 || cb_ff < 0 || unit_area_um2 <= 0
-        || cap_sigma_pct_um < 0 || temp_c < -273.15 || track_freq_hz <= 0 || track_amplitude_v <= 0
-        || noise_v < 0 || decision_delay_ns < 0)
+    if (vref_v <= 0 || cu_ff <= 0 || cx_ff < 0 || cx_hold_ff < 0 || cx_hold_ff > cx_ff || cy_ff < 0 || cb_ff < 0
+        || bridge_wired_ff < 0.5 * cu_ff || cap_sigma_pct < 0 || temp_c < -273.15 || track_freq_hz <= 0
+        || track_amplitude_v <= 0 || noise_v < 0 || decision_delay_ns < 0)
       $fatal(1, "jasmine_model: a parameter in %s is out of its range", parameter_path);
 
     lsb_v = 2.0 * vref_v / 1024.0;
 
-    // Tracking delay that grows with the input. A delay k (v - vcm) on a sine of amplitude A
-    // and angular frequency w leaves a second harmonic of peak k A^2 w / 2.
-    track_delay_ns_per_v = 2.0 * track_error_lsb * lsb_v
-                           / (track_amplitude_v ** 2 * 2.0 * PI * track_freq_hz) * 1.0e9;
+    // Tracking delay that grows with the square of the input's distance from vcm. On a
+    // differential sine of amplitude A and angular frequency w, a delay k (v - vcm)^2 on each
+    // side leaves a third harmonic of peak k A^3 w / 16 in the difference. An even-order
+    // delay would cancel in the difference, so the bench's differential figure sets k.
+    track_delay_ns_per_v2 = 16.0 * track_error_lsb * lsb_v
+                            / ((2.0 * track_amplitude_v) ** 3 * 2.0 * PI * track_freq_hz) * 1.0e9;
 
     for (int side = 0; side < 2; side++) begin
       int unit;
 
       // Draw each unit, then sum the groups
       for (unit = 0; unit < UNITS; unit++)
-        unit_ff[side][unit] = cu_ff * (1.0 + cap_sigma_pct_um / 100.0 / $sqrt(unit_area_um2) * mismatch_draw());
+        unit_ff[side][unit] = cu_ff * (1.0 + cap_sigma_pct / 100.0 * mismatch_draw());
 
+      // Each group also couples to its top node through its plate's wiring
       unit = 0;
       for (int group = 0; group < GROUPS; group++) begin
         if (unit == BRIDGE_UNIT) unit++;
-        group_ff[side][group] = 0.0;
+        group_ff[side][group] = wiring_ff[group];
         repeat (group_units(group)) begin
           group_ff[side][group] += unit_ff[side][unit];
           unit++;
         end
       end
-      bridge_ff[side] = unit_ff[side][BRIDGE_UNIT];
+      // The bridge holds the X-to-Y wiring, which is in parallel with it while Sp2 is closed
+      bridge_ff[side] = bridge_wired_ff + unit_ff[side][BRIDGE_UNIT] - cu_ff;
 
       // Capacitance of every choice of the four groups on a node
       for (int node = 0; node < NODES; node++)
@@ -355,8 +375,12 @@ module jasmine_model (
       settled_ns[side] = 0.0;
     end
 
-    $display("jasmine_model: parameters from %s, Cu %.2f fF, Cx %.2f fF, unit sigma %.3f%%, kT/C %.1f uV a half",
-             parameter_path, cu_ff, cx_ff, cap_sigma_pct_um / $sqrt(unit_area_um2), ktc_v[P][XH] * 1.0e6);
+    $display("jasmine_model: parameters from %s, Cu %.2f fF, Cx %.2f fF, bridge %.2f fF, unit sigma %.3f%%, kT/C %.1f uV a half",
+             parameter_path, cu_ff, cx_ff, bridge_wired_ff, cap_sigma_pct, ktc_v[P][XH] * 1.0e6);
+    if ($value$plusargs("residue=%s", residue_path)) begin
+      residue_file = $fopen(residue_path, "w");
+      if (residue_file == 0) $fatal(1, "jasmine_model: cannot write %s", residue_path);
+    end
     ready = 1'b1;
     settle(P);
     settle(N);
@@ -392,7 +416,7 @@ module jasmine_model (
     slope = 0.0;
     if ($realtime - input_previous_ns[side] < STEADY_NS && input_last_ns[side] > input_previous_ns[side])
       slope = (input_last_v[side] - input_previous_v[side]) / (input_last_ns[side] - input_previous_ns[side]);
-    return input_v - slope * track_delay_ns_per_v * (input_v - vcm) + ktc_v[side][half] * noise_draw();
+    return input_v - slope * track_delay_ns_per_v2 * (input_v - vcm) ** 2 + ktc_v[side][half] * noise_draw();
   endfunction
 
   // Copy a side's top plates to the signals a waveform viewer shows
@@ -458,6 +482,10 @@ module jasmine_model (
     plate_charge[side][XL] = vref * mask_ff[side][XL][up[7:4]] + vcm * mask_ff[side][XL][~(up[7:4] | down[7:4])];
     plate_charge[side][Y]  = vref * mask_ff[side][Y][up[11:8]] + vcm * mask_ff[side][Y][~(up[11:8] | down[11:8])];
 
+    // The D plates also reach X directly, a coupling counted in Cx
+    for (int fine = 0; fine < 4; fine++)
+      plate_charge[side][XL] += direct_ff[fine] * (up[8 + fine] ? vref : (down[8 + fine] ? 0.0 : vcm));
+
     // Driver voltages, and the charge of each floating group on the row of its first node
     drive_v[XH] = (side == P) ? vinp : vinn;
     drive_v[XL] = drive_v[XH];
@@ -510,6 +538,7 @@ module jasmine_model (
 
       difference = node_v[P][XL] - node_v[N][XL];
       common     = (node_v[P][XL] + node_v[N][XL]) / 2.0;
+      if (residue_file != 0) $fdisplay(residue_file, "%.3f %.9f", $realtime, difference);
       decision   = difference + noise_v * noise_draw() > offset_at(common);
       cmp_outp <= #(decision_delay_ns) decision;
     end

@@ -44,7 +44,7 @@ def main(argv):
     parameters.update({
         "temp_c": -273.15,
         "mismatch_seed": 1,
-        "cap_sigma_pct_um": 0.0,
+        "cap_sigma_pct": 0.0,
         "noise_seed": 1,
         "noise_uv": 0.0,
         "offset_mv_cm050": offsets["cm050"],

@@ -22,6 +22,10 @@ OFFSET_WINDOW_MV = 100.0
 LIBRARY_SECTION = re.compile(r"^(\.lib\s+\S+\s+)(mos|res|cap|hbt)_(\w+?)(_mismatch)?\s*$", re.IGNORECASE)
 SEED_OPTION = re.compile(r"seed=\d+")
 
+# fixed draw of the unit capacitor spread
+UNIT_SEED = 11
+UNIT_COUNT = 4096
+
 
 def log(message):
     print(f"blocks: {message}", file=sys.stderr, flush=True)
@@ -127,23 +131,136 @@ def array_parasitics(corner):
     return tuple(figures[name] for name in names)
 
 
-def held_over_cu(stepped_v, input_v, vref, cx_over_cu, cy_over_cu, bridge_over_cu):
+# Second differences of the stepped array deck: X step, D step, and D step with the blocks
+STEP_MEASURES = {"dxa": "xa", "dya": "ya", "dxb": "xb", "dyb": "yb", "fdxb": "fxb", "fdyb": "fyb"}
+TOP_NODES = ("xh", "xl", "b")
+
+
+def step_differences(figures):
+    """Each response to its step, less the drift over the same time before it."""
+    missing = [f"{prefix}{index}" for prefix in STEP_MEASURES.values() for index in range(3)
+               if f"{prefix}{index}" not in figures]
+    if missing:
+        raise BenchError("the array deck printed no " + ", ".join(missing))
+    return {name: figures[f"{prefix}2"] - 2 * figures[f"{prefix}1"] + figures[f"{prefix}0"]
+            for name, prefix in STEP_MEASURES.items()}
+
+
+def step_sizes(path="benches/array_steps.inc"):
+    """The X and D plate steps of the stepped array deck, in volts."""
+    with open(path) as handle:
+        text = handle.read()
+    sizes = {}
+    for name in ("vstep", "vstep_y"):
+        match = re.search(rf"^\.param\s+{name}=(\S+)\s*$", text, re.MULTILINE)
+        if not match:
+            raise BenchError(f"{path} sets no {name}")
+        sizes[name] = energy.parse_value(match.group(1))
+    return sizes["vstep"], sizes["vstep_y"]
+
+
+def solve_array(differences, x_drive, d_drive, vstep, vstep_y):
+    """Bridge, Y, X and direct D-to-X capacitances over Cu from the two steps.
+
+    x_drive and d_drive are what the stepped plates couple to X and to Y, in Cu:
+    16 and 15 units plus each plate's wiring to its own top node. The bridge is
+    everything between X (with B) and Y while Sp2 is closed, so it holds the
+    X-to-Y wiring. The X figures hold the direct coupling of the D plates.
+    """
+    dxa, dya, dxb, dyb = (differences[name] for name in ("dxa", "dya", "dxb", "dyb"))
+    if min(abs(dxa), abs(dya), abs(dyb), abs(differences["fdxb"])) == 0:
+        raise BenchError("a step of the array deck moved nothing")
+    cy_total = d_drive * vstep_y / (dyb - dya * dxb / dxa)
+    bridge = cy_total * dya / dxa
+    cx_total = (x_drive * vstep + bridge * dya) / dxa
+    direct = (cx_total * dxb - bridge * dyb) / vstep_y
+    topplate_total = (direct * vstep_y + bridge * differences["fdyb"]) / differences["fdxb"]
+    values = {
+        "bridge": bridge,
+        "cy": cy_total - d_drive - bridge,
+        "cx_array": cx_total - x_drive - bridge,
+        "topplate_cx": topplate_total - x_drive - bridge,
+        "direct": direct,
+    }
+    if not 0.5 < bridge < 2 or values["cy"] < 0 or values["topplate_cx"] < 0:
+        raise BenchError("the array's capacitances are out of range: "
+                         + ", ".join(f"{name} {value:.4f}" for name, value in values.items()))
+    return values
+
+
+def array_wiring_ff(netlist_text):
+    """Extracted wiring of one side that the model needs, in fF.
+
+    plates: each plate's wiring to its own top node (X with B for H and L, Y for D),
+    which acts as part of its group while Sp2 is closed. direct: each D plate to X
+    and B. b_ground: B to every node but X, Y and the plates.
+    """
+    try:
+        _, wiring = energy.read_extracted(netlist_text)
+    except energy.EnergyError as error:
+        raise BenchError(str(error)) from error
+
+    def between(first_nodes, second_nodes):
+        return sum(farads for (first, second), farads in wiring.items()
+                   if (first in first_nodes and second in second_nodes)
+                   or (second in first_nodes and first in second_nodes)) * 1e15
+
+    plates = {plate: between({plate}, TOP_NODES) for plate in energy.HIGH_PLATES + energy.LOW_PLATES}
+    plates.update({plate: between({plate}, {"y"}) for plate in energy.FINE_PLATES})
+    direct = {plate: between({plate}, TOP_NODES) for plate in energy.FINE_PLATES}
+    coupled = set(TOP_NODES) | {"y"} | set(energy.PLATES)
+    b_ground = sum(farads for (first, second), farads in wiring.items()
+                   if "b" in (first, second) and not {first, second} - {"b"} <= coupled) * 1e15
+    if b_ground <= 0 or not all(value > 0 for value in plates.values()):
+        raise BenchError("the extracted array has no wiring on B or on a plate")
+    return {"plates": plates, "direct": direct, "b_ground": b_ground}
+
+
+def array_network(corner, cu_ff, netlist_text):
+    """The array's capacitances at the corner, in fF, from the stepped deck and the wiring."""
+    wiring = array_wiring_ff(netlist_text)
+    figures = corner.run("array", "benches/cdac_cap.sp", expect=["topplate_cx_over_cu"])
+    vstep, vstep_y = step_sizes(os.path.join(corner.root, "benches", "array_steps.inc"))
+    x_wiring = sum(wiring["plates"][plate] for plate in energy.HIGH_PLATES + energy.LOW_PLATES)
+    d_wiring = sum(wiring["plates"][plate] for plate in energy.FINE_PLATES)
+    h_wiring = sum(wiring["plates"][plate] for plate in energy.HIGH_PLATES)
+    solved = solve_array(step_differences(figures), 16 + x_wiring / cu_ff, 15 + d_wiring / cu_ff,
+                         vstep, vstep_y)
+    log("array at the low level: bridge %.4f, Cy %.4f, top plate %.4f, direct %.4f Cu"
+        % (solved["bridge"], solved["cy"], solved["topplate_cx"], solved["direct"]))
+    return {
+        "solved": solved,
+        "wiring": wiring,
+        "x_drive": 16 + x_wiring / cu_ff,
+        "d_drive": 15 + d_wiring / cu_ff,
+        "h_drive": 8 + h_wiring / cu_ff,
+    }
+
+
+def held_over_cu(stepped_v, input_v, vref, cx_over_cu, cy_over_cu, bridge_over_cu,
+                 x_drive=16.0, d_drive=15.0, h_drive=8.0):
     """Part of the top plate's capacitance that holds the input's charge, over Cu.
 
     After the first step the difference of the top plates is
-    ((16 + Ch) vd - 8 vref) / C, where C is what the X plates see with B joined
-    and Y behind the bridge, and Ch holds the input's charge.
+    ((x_drive + Ch) vd - h_drive vref) / C, where C is what the X plates see with B
+    joined and Y behind the bridge, and Ch holds the input's charge.
     """
-    bridge_series = bridge_over_cu * (15 + cy_over_cu) / (15 + cy_over_cu + bridge_over_cu)
-    total = 16 + cx_over_cu + bridge_series
-    return (stepped_v * total + 8 * vref) / input_v - 16
+    bridge_series = bridge_over_cu * (d_drive + cy_over_cu) / (d_drive + cy_over_cu + bridge_over_cu)
+    total = x_drive + cx_over_cu + bridge_series
+    return (stepped_v * total + h_drive * vref) / input_v - x_drive
 
 
-def held_charge_over_cu(corner, vref, cx_over_cu, cy_over_cu, bridge_over_cu):
+# Held part of Cx, fitted at levels that the agreement's levels do not use
+GAIN_LEVEL = 0.85
+
+
+def held_charge_over_cu(corner, vref, cx_over_cu, cy_over_cu, bridge_over_cu,
+                        x_drive=16.0, d_drive=15.0, h_drive=8.0):
     """Held part of Cx from both ends of the input range, each with its higher side stepped."""
     figures = corner.run("gain", "benches/model_gain.sp", expect=["stepped_high_v", "stepped_low_v"])
-    high = held_over_cu(figures["stepped_high_v"], 0.95, vref, cx_over_cu, cy_over_cu, bridge_over_cu)
-    low = held_over_cu(-figures["stepped_low_v"], 0.95, vref, cx_over_cu, cy_over_cu, bridge_over_cu)
+    drives = dict(x_drive=x_drive, d_drive=d_drive, h_drive=h_drive)
+    high = held_over_cu(figures["stepped_high_v"], GAIN_LEVEL, vref, cx_over_cu, cy_over_cu, bridge_over_cu, **drives)
+    low = held_over_cu(-figures["stepped_low_v"], GAIN_LEVEL, vref, cx_over_cu, cy_over_cu, bridge_over_cu, **drives)
     return (high + low) / 2
 
 
@@ -156,15 +273,30 @@ def sampler_droop_lsb(corner):
 
 
 def sampler_track_lsb(corner):
-    """Worst single-side residual of the sampler bench's held values."""
+    """Worst residual of the held difference of each half pair, which is what reaches the code."""
     import sinefit
 
     corner.run("track", "benches/sampler_track.sp")
-    worst = 0.0
+    held = {}
     for side in sinefit.SIDES:
-        _, values = sinefit.read_held(os.path.join(corner.folder, f"held_{side}.txt"))
-        worst = max(worst, sinefit.worst_error_lsb(values))
-    return worst
+        _, held[side] = sinefit.read_held(os.path.join(corner.folder, f"held_{side}.txt"))
+    return max(sinefit.worst_error_lsb(held[positive] - held[negative]) for positive, negative in sinefit.PAIRS)
+
+
+def comparator_delay_ns(corner):
+    return corner.run("speed", "benches/comparator_speed.sp", expect=["delay_ns"])["delay_ns"]
+
+
+def unit_sigma_pct(corner, seed=UNIT_SEED):
+    """Spread of the MIM unit over 4096 instances of one fixed-seed mismatch draw."""
+    header = mismatch_header(corner.header, seed)
+    figures = corner.run("unit_mismatch", "benches/unit_mismatch.sp", header=header,
+                         expect=["unit_sigma_pct", "unit_count"])
+    if round(figures["unit_count"]) != UNIT_COUNT:
+        raise BenchError(f"unit_mismatch: {figures['unit_count']:g} units, expected {UNIT_COUNT}")
+    if not figures["unit_sigma_pct"] > 0:
+        raise BenchError("unit_mismatch: no spread, so the kit's mismatch section did not load")
+    return figures["unit_sigma_pct"]
 
 
 def comparator_offsets_mv(corner, seed=None):

@@ -76,28 +76,36 @@ def corner_parameters(corner):
         netlist = handle.read()
     vref = float(os.environ["SIGNOFF_VREF"])
     cu_ff = blocks.unit_capacitance_ff(corner)
-    topplate_over_cu, cy_over_cu, bridge_over_cu = blocks.array_parasitics(corner)
-    held_over_cu = blocks.held_charge_over_cu(corner, vref, topplate_over_cu, cy_over_cu, bridge_over_cu)
-    cb_ff = blocks.node_capacitance_ff(netlist, "b")
+    array = blocks.array_network(corner, cu_ff, netlist)
+    solved, wiring = array["solved"], array["wiring"]
+    drives = {name: array[name] for name in ("x_drive", "d_drive", "h_drive")}
+    held_over_cu = blocks.held_charge_over_cu(corner, vref, solved["topplate_cx"], solved["cy"],
+                                              solved["bridge"], **drives)
 
-    # The top-plate figure is taken with Sp2 closed, so it holds B's wiring as well
-    return {
+    # The top-plate figure is taken with Sp2 closed, so it holds B's capacitance to ground
+    # as well. B's couplings to X, Y and the plates are in the bridge, the groups and Cx.
+    parameters = {
         "vref_v": vref,
         "temp_c": float(os.environ["SIGNOFF_TEMP"]),
         "cu_ff": cu_ff,
-        "cx_ff": topplate_over_cu * cu_ff - cb_ff,
+        "cx_ff": solved["topplate_cx"] * cu_ff - wiring["b_ground"],
         "cx_hold_ff": held_over_cu * cu_ff,
-        "cy_ff": cy_over_cu * cu_ff,
-        "cb_ff": cb_ff,
-        "cap_sigma_pct_um": 1.0,
-        "unit_area_um2": blocks.UNIT_SIDE_UM ** 2,
+        "cy_ff": solved["cy"] * cu_ff,
+        "cb_ff": wiring["b_ground"],
+        "bridge_ff": solved["bridge"] * cu_ff,
+        "cap_sigma_pct": blocks.unit_sigma_pct(corner),
         "track_error_lsb": blocks.sampler_track_lsb(corner),
         "track_freq_hz": blocks.TRACK_FREQ_HZ,
         "track_amplitude_v": blocks.TRACK_AMPLITUDE_V,
         "droop_lsb": blocks.sampler_droop_lsb(corner),
         "noise_uv": blocks.comparator_noise_uv(corner),
-        "decision_delay_ns": 5.0,
+        "decision_delay_ns": blocks.comparator_delay_ns(corner),
     }
+    for plate, value in wiring["plates"].items():
+        parameters[f"wiring_ff_{plate}"] = value
+    for plate, value in wiring["direct"].items():
+        parameters[f"direct_ff_{plate}"] = value
+    return parameters
 
 
 def main():

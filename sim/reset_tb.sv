@@ -24,7 +24,10 @@ module reset_tb;
 
   wire [64:0] outputs = {sample, cmp_clk, sp2, sp3, sp4, sp5, done, code, up_p, dn_p, up_n, dn_n};
 
-  always #(PERIOD / 2) clk = !clk;
+  // Clock, held low until the outputs have been checked in power-down
+  bit running = 1'b0;
+
+  always #(PERIOD / 2) if (running) clk = !clk;
 
   // Decide at random on each comparator clock
   integer seed = 7;
@@ -51,14 +54,17 @@ module reset_tb;
   endtask
 
   initial begin
-    // Power up with every register unknown and pd low for two cycles
-    $display("reset_tb: powering up with pd low for two cycles");
-    repeat (2) @(posedge clk);
-    #1 $display("reset_tb: %0d of 65 output bits unknown before pd", unknown_count(outputs));
+    // Assert pd after power-up with every register unknown and the clock stopped low. A
+    // register that a stopped clock leaves unknown is caught here, whereas a running clock
+    // gated off by pd can give it an edge from unknown to 0 that Icarus takes as a real one.
+    #1 $display("reset_tb: %0d of 65 output bits unknown at power-up", unknown_count(outputs));
+    #9 pd = 1'b1;
+    $display("reset_tb: pd asserted at %0.1f ns with the clock stopped", $realtime);
+    #5 check_outputs("in power-down, clock stopped");
+    $display("reset_tb: %0d output bits unknown with the clock stopped", unknown_count(outputs));
 
-    // Assert pd between edges, as a pin would
-    #7 pd = 1'b1;
-    $display("reset_tb: pd asserted at %0.1f ns", $realtime);
+    // Run the clock in power-down
+    running = 1'b1;
     repeat (4) begin
       @(negedge clk) #1 check_outputs("in power-down");
       @(posedge clk) #1 check_outputs("in power-down");
