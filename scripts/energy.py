@@ -29,6 +29,7 @@ SIDES = ("p", "n")
 # Parasitics of the paper's Section 5.2
 PAPER_TOP_FRACTION = 0.1
 PAPER_BOTTOM_PER_UNIT = 0.15
+BOTTOM_PLACEMENTS = ("ground", "capacitor", "both")
 
 # Figures the results are set against
 PLAN_CONVERSION = 2.80
@@ -252,17 +253,24 @@ def ideal_side():
     return capacitors
 
 
-def paper_side(top_fraction=PAPER_TOP_FRACTION, bottom_per_unit=PAPER_BOTTOM_PER_UNIT):
-    """The ideal side with the paper's top-plate and bottom-plate parasitics to ground.
+def paper_side(top_fraction=PAPER_TOP_FRACTION, bottom_per_unit=PAPER_BOTTOM_PER_UNIT, bottom="ground"):
+    """The ideal side with the paper's top-plate and bottom-plate parasitics.
 
-    The top-plate parasitic is 0.1 of the array, shared by XH, XL and Y in
-    proportion to the units on each. Every unit's bottom plate adds 0.15 Cu.
+    The top-plate parasitic is 0.1 of the array to ground, shared by XH, XL and Y
+    in proportion to the units on each. Every unit's bottom plate adds 0.15 Cu to
+    ground ("ground"), to its own capacitor as the paper's equation 6 writes
+    C + Cpb ("capacitor"), or to both ("both").
     """
+    if bottom not in BOTTOM_PLACEMENTS:
+        raise EnergyError(f"unknown bottom-plate placement '{bottom}'")
     capacitors = ideal_side()
     on_top = {"xh": 0.0, "xl": 0.0, "y": 0.0}
     for (top, plate), units in list(capacitors.items()):
         on_top[top] += units
-        capacitors[(plate, "vss")] = bottom_per_unit * units
+        if bottom in ("ground", "both"):
+            capacitors[(plate, "vss")] = bottom_per_unit * units
+        if bottom in ("capacitor", "both"):
+            capacitors[(top, plate)] = units * (1.0 + bottom_per_unit)
     for top, units in on_top.items():
         capacitors[(top, "vss")] = top_fraction * units
     return capacitors
@@ -408,13 +416,53 @@ def extracted_side(mims, wiring, mim_ff):
 
 # The conversion sequence of this design
 
+# The first step drops the higher side's H groups ("higher_down"), lifts the
+# lower side's L groups ("lower_up"), or moves side n either way ("side_n"). In b3
+# to b5 the half moved in b2 goes either way ("moved_half"), or H groups only step
+# down and L groups only up, each by half of vref ("h_down_l_up"). In b6 to b9 the
+# tracking side's D groups go either way ("tracking"), or the higher side's drop
+# to vss ("higher_down").
+RULES = {
+    "first": ("higher_down", "lower_up", "side_n"),
+    "coarse": ("moved_half", "h_down_l_up"),
+    "fine": ("tracking", "higher_down"),
+}
+
+
+class Sequence:
+    """Switching rules of one conversion: the first step, b3 to b5 and b6 to b9."""
+
+    def __init__(self, first, coarse, fine):
+        for step, rule in (("first", first), ("coarse", coarse), ("fine", fine)):
+            if rule not in RULES[step]:
+                raise EnergyError(f"unknown {step} rule '{rule}'")
+        self.first = first
+        self.coarse = coarse
+        self.fine = fine
+
+
+SEQUENCES = {
+    "project": Sequence("higher_down", "moved_half", "tracking"),
+    "h_down_l_up": Sequence("higher_down", "h_down_l_up", "tracking"),
+    "paper_literal": Sequence("side_n", "h_down_l_up", "tracking"),
+    "paper_reading": Sequence("higher_down", "h_down_l_up", "higher_down"),
+}
+STEP_DOWN = {"vref": "vcm", "vcm": "vss"}
+STEP_UP = {"vss": "vcm", "vcm": "vref"}
+
+
 class Converter:
     """Both sides of the array stepped through the cycles of one conversion."""
 
-    def __init__(self, side_capacitors, vcm, lower_side_up=False):
+    def __init__(self, side_capacitors, vcm, lower_side_up=False, sequence="project"):
+        if sequence not in SEQUENCES:
+            raise EnergyError(f"unknown sequence '{sequence}'")
+        rules = SEQUENCES[sequence]
+        self.first = "lower_up" if lower_side_up else rules.first
+        self.coarse = rules.coarse
+        self.fine = rules.fine
         fixed = {"vss": ("vss", 0.0), "vcm": ("vcm", vcm), HELD: (HELD, 0.0)}
         self.vcm = vcm
-        self.lower_side_up = lower_side_up
         self.array = Array(both_sides(side_capacitors), fixed)
         self.rest()
 
@@ -442,6 +490,52 @@ class Converter:
     def tracker_above(self, tracker):
         return self.above() == (tracker == "p")
 
+    def move(self, side, plate, table):
+        level = self.plates[side][plate]
+        if level not in table:
+            raise EnergyError(f"{side}.{plate} cannot step on from {level}")
+        self.plates[side][plate] = table[level]
+
+    def first_step(self, higher, lower):
+        """Switch the first side after b1 and return the side that tracks in b2 to b5."""
+        if self.first == "higher_down":
+            for plate in HIGH_PLATES:
+                self.plates[higher][plate] = "vss"
+            return lower
+        if self.first == "lower_up":
+            for plate in LOW_PLATES:
+                self.plates[lower][plate] = "vref"
+            return higher
+        if self.first == "side_n":
+            if higher == "n":
+                for plate in HIGH_PLATES:
+                    self.plates["n"][plate] = "vss"
+            else:
+                for plate in LOW_PLATES:
+                    self.plates["n"][plate] = "vref"
+            return "p"
+        raise EnergyError(f"unknown first step '{self.first}'")
+
+    def coarse_step(self, tracker, half, position):
+        down = self.tracker_above(tracker)
+        if self.coarse == "moved_half":
+            self.plates[tracker][half[position]] = "vss" if down else "vref"
+        elif self.coarse == "h_down_l_up":
+            if down:
+                self.move(tracker, HIGH_PLATES[position], STEP_DOWN)
+            else:
+                self.move(tracker, LOW_PLATES[position], STEP_UP)
+        else:
+            raise EnergyError(f"unknown rule '{self.coarse}' for b3 to b5")
+
+    def fine_step(self, tracker, plate):
+        if self.fine == "tracking":
+            self.plates[tracker][plate] = "vss" if self.tracker_above(tracker) else "vref"
+        elif self.fine == "higher_down":
+            self.move("p" if self.above() else "n", plate, {"vcm": "vss"})
+        else:
+            raise EnergyError(f"unknown rule '{self.fine}' for b6 to b9")
+
     def convert(self, vinp, vinn):
         """One conversion from the state the last one left. Returns the code and the energy by part."""
         parts = {}
@@ -462,18 +556,10 @@ class Converter:
         grounded = {f"{side}.b": ("vss", 0.0) for side in SIDES}
         self.step(parts, "sampling", grounded, [[f"{side}.xh", f"{side}.xl"] for side in SIDES])
 
-        # Drop the higher side's H groups and bridge X to Y (cycle 4). The paper's
-        # figure 2 lifts the lower side's L groups instead, and the higher side tracks.
+        # Switch one side after b1 and bridge X to Y (cycle 4)
         decisions = [self.above()]
         higher, lower = ("p", "n") if decisions[0] else ("n", "p")
-        if self.lower_side_up:
-            for plate in LOW_PLATES:
-                self.plates[lower][plate] = "vref"
-            tracker = higher
-        else:
-            for plate in HIGH_PLATES:
-                self.plates[higher][plate] = "vss"
-            tracker = lower
+        tracker = self.first_step(higher, lower)
         self.step(parts, "conversion", joined=bridged, cycle=4)
 
         # Move one half of the tracking side to vcm (cycle 5)
@@ -483,10 +569,16 @@ class Converter:
             self.plates[tracker][plate] = "vcm"
         self.step(parts, "conversion", joined=bridged, cycle=5)
 
-        # Step the 4, 2 and 1 unit groups of that half, then D0 to D3 (cycles 6 to 12)
-        for cycle, plate in enumerate(half[:3] + FINE_PLATES, start=6):
+        # Step the 4, 2 and 1 unit groups (cycles 6 to 8)
+        for position, cycle in enumerate(range(6, 9)):
             decisions.append(self.above())
-            self.plates[tracker][plate] = "vss" if self.tracker_above(tracker) else "vref"
+            self.coarse_step(tracker, half, position)
+            self.step(parts, "conversion", joined=bridged, cycle=cycle)
+
+        # Step D0 to D3 through the bridge (cycles 9 to 12)
+        for cycle, plate in enumerate(FINE_PLATES, start=9):
+            decisions.append(self.above())
+            self.fine_step(tracker, plate)
             self.step(parts, "conversion", joined=bridged, cycle=cycle)
 
         # Take the last decision, then open Sp2 and Sp4 (cycle 13)
@@ -511,14 +603,14 @@ def code_input(code, vcm):
     return inputs["p"], inputs["n"]
 
 
-def sweep(side_capacitors, vcm, lower_side_up=False):
+def sweep(side_capacitors, vcm, lower_side_up=False, sequence="project"):
     """Average energy by part and source over one conversion of each code's centre.
 
     The codes run in order after a warm-up conversion of the last, so each
     sampling starts from the previous conversion's reset state. The charge is
     linear in the node voltages, so the average is that of independent inputs.
     """
-    converter = Converter(side_capacitors, vcm, lower_side_up)
+    converter = Converter(side_capacitors, vcm, lower_side_up, sequence)
     converter.convert(*code_input(CODES - 1, vcm))
     average = {}
     codes = []
@@ -528,6 +620,11 @@ def sweep(side_capacitors, vcm, lower_side_up=False):
         for part, energy in parts.items():
             add_energy(average, part, energy, 1.0 / CODES)
     return average, codes
+
+
+def period_energy(parts):
+    """Conversion, reset and the next sampling: the reference energy of one whole period."""
+    return sum(reference_energy(parts, part) for part in ("conversion", "reset", "sampling"))
 
 
 def power_fast_levels(path=POWER_FAST_DECK):
@@ -607,7 +704,7 @@ def main():
             split = ", ".join(f"{source} {average[part].get(source, 0.0):.3f}" for source in ("vref", "vcm"))
             say(f"{name.replace('_', ' ')} {part}: {split}")
 
-    total = sum(reference_energy(results["extracted"], part) for part in ("conversion", "reset", "sampling"))
+    total = period_energy(results["extracted"])
     print(f"total_extracted_cu_vref2 = {total:.4f}")
     print(f"total_extracted_pj = {total * unit_ff * vref ** 2 * 1e-3:.5f}")
 
@@ -622,6 +719,28 @@ def main():
     paper_order, _ = sweep(ideal_side(), vcm, lower_side_up=True)
     bottom_only, _ = sweep(paper_side(top_fraction=0.0), vcm)
     explain(results["ideal"], results["paper_parasitic"], paper_order, bottom_only)
+
+    # Count every sequence over its conversion and its whole period
+    reading = {}
+    for name in SEQUENCES:
+        arrays = [("ideal", ideal_side()), ("paper_parasitic", paper_side())]
+        if name == "paper_reading":
+            arrays += [("bottom_in_capacitor", paper_side(bottom="capacitor")),
+                       ("bottom_in_capacitor_and_ground", paper_side(bottom="both"))]
+        for array, side in arrays:
+            say(f"sweeping {CODES} codes of the {name} sequence on the {array.replace('_', ' ')} array")
+            average, codes = sweep(side, vcm, sequence=name)
+            if array == "ideal" and sorted(codes) != list(range(CODES)):
+                raise EnergyError(f"the {name} sequence did not give every code once")
+            conversion = reference_energy(average, "conversion")
+            print(f"conversion_{name}_{array}_cu_vref2 = {conversion:.4f}")
+            print(f"period_{name}_{array}_cu_vref2 = {period_energy(average):.4f}")
+            if name == "paper_reading":
+                reading[array] = conversion
+    say(f"note: the paper_reading sequence gives {reading['ideal']:.2f} Cu Vref^2 in cycles 4 to 12 against the "
+        f"paper's {PAPER_IDEAL}. With Cpb to ground it gives {reading['paper_parasitic']:.2f}, with Cpb in each "
+        f"capacitor as equation 6 writes it {reading['bottom_in_capacitor']:.2f}, and with Cpb in each capacitor "
+        f"and to ground {reading['bottom_in_capacitor_and_ground']:.2f}, against the paper's {PAPER_PARASITIC}.")
     return 0
 
 

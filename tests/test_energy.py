@@ -169,6 +169,152 @@ def test_power_fast_levels_are_read_from_the_deck(tmp_path):
         energy.power_fast_levels(deck)
 
 
+# Sequences, one step at a time
+
+def leaning(sequence, p_higher):
+    """A converter whose p comparator input sits above n's, or below it."""
+    converter = energy.Converter(energy.ideal_side(), 0.5, sequence=sequence)
+    converter.array.voltage[converter.array.index["p.xl"]] = 0.3 if p_higher else 0.2
+    converter.array.voltage[converter.array.index["n.xl"]] = 0.2 if p_higher else 0.3
+    return converter
+
+
+def plates(converter, side, names):
+    return [converter.plates[side][name] for name in names]
+
+
+def test_first_step_drops_the_higher_side():
+    converter = leaning("project", True)
+    assert converter.first_step("p", "n") == "n"
+    assert plates(converter, "p", energy.HIGH_PLATES) == ["vss"] * 4
+    assert plates(converter, "n", energy.HIGH_PLATES) == ["vref"] * 4
+    assert plates(converter, "n", energy.LOW_PLATES) == ["vss"] * 4
+
+
+def test_first_step_of_the_paper_text_moves_side_n_either_way():
+    converter = leaning("paper_literal", True)
+    assert converter.first_step("p", "n") == "p"
+    assert plates(converter, "n", energy.LOW_PLATES) == ["vref"] * 4
+    assert plates(converter, "p", energy.LOW_PLATES) == ["vss"] * 4
+    converter = leaning("paper_literal", False)
+    assert converter.first_step("n", "p") == "p"
+    assert plates(converter, "n", energy.HIGH_PLATES) == ["vss"] * 4
+    assert plates(converter, "p", energy.HIGH_PLATES) == ["vref"] * 4
+
+
+def test_coarse_steps_move_h_down_and_l_up_by_half_of_vref():
+    converter = leaning("paper_reading", True)
+    converter.coarse_step("p", energy.HIGH_PLATES, 0)
+    converter.coarse_step("p", energy.HIGH_PLATES, 0)
+    assert converter.plates["p"]["h0"] == "vss"
+    with pytest.raises(EnergyError):
+        converter.coarse_step("p", energy.HIGH_PLATES, 0)
+    converter = leaning("paper_reading", True)
+    converter.coarse_step("n", energy.LOW_PLATES, 1)
+    assert converter.plates["n"]["l1"] == "vcm"
+    assert plates(converter, "n", energy.HIGH_PLATES) == ["vref"] * 4
+
+
+def test_project_coarse_step_takes_the_moved_half_to_a_rail():
+    converter = leaning("project", True)
+    converter.coarse_step("n", energy.LOW_PLATES, 2)
+    assert converter.plates["n"]["l2"] == "vref"
+    converter.coarse_step("p", energy.HIGH_PLATES, 2)
+    assert converter.plates["p"]["h2"] == "vss"
+
+
+def test_paper_reading_fine_step_drops_the_higher_side():
+    for p_higher, higher in ((True, "p"), (False, "n")):
+        converter = leaning("paper_reading", p_higher)
+        converter.fine_step("n", "d1")
+        lower = "n" if higher == "p" else "p"
+        assert converter.plates[higher]["d1"] == "vss"
+        assert converter.plates[lower]["d1"] == "vcm"
+        with pytest.raises(EnergyError):
+            converter.fine_step("n", "d1")
+
+
+def test_project_fine_step_moves_the_tracking_side():
+    converter = leaning("project", True)
+    converter.fine_step("n", "d0")
+    converter.fine_step("p", "d3")
+    assert converter.plates["n"]["d0"] == "vref"
+    assert converter.plates["p"]["d3"] == "vss"
+
+
+def test_unknown_or_garbled_sequence_fails():
+    with pytest.raises(EnergyError):
+        energy.Converter(energy.ideal_side(), 0.5, sequence="paper")
+    with pytest.raises(EnergyError):
+        energy.sweep(energy.ideal_side(), 0.5, sequence="Project ")
+    with pytest.raises(EnergyError):
+        energy.Sequence("higher_down", "h_up_l_down", "tracking")
+    with pytest.raises(EnergyError):
+        energy.Sequence("side_p", "moved_half", "tracking")
+    with pytest.raises(EnergyError):
+        energy.paper_side(bottom="floating")
+
+
+# Sequences over every code
+
+SWEEPS = {}
+
+
+def swept(sequence, bottom=None):
+    """Average parts of one sequence, ideal or with the paper's parasitics placed as bottom says."""
+    key = (sequence, bottom)
+    if key not in SWEEPS:
+        side = energy.ideal_side() if bottom is None else energy.paper_side(bottom=bottom)
+        SWEEPS[key] = energy.sweep(side, 0.5, sequence=sequence)
+    return SWEEPS[key]
+
+
+@pytest.mark.parametrize("sequence", list(energy.SEQUENCES))
+def test_every_sequence_gives_every_code(sequence):
+    _, codes = swept(sequence)
+    assert sorted(codes) == list(range(energy.CODES))
+
+
+@pytest.mark.parametrize("sequence, ideal, parasitic", [
+    ("project", 2.80, 3.77),
+    ("h_down_l_up", 1.93, 2.85),
+    ("paper_literal", 2.15, 3.91),
+    ("paper_reading", 1.27, 1.35),
+])
+def test_conversion_of_each_sequence(sequence, ideal, parasitic):
+    assert energy.reference_energy(swept(sequence)[0], "conversion") == pytest.approx(ideal, rel=0.01)
+    assert energy.reference_energy(swept(sequence, "ground")[0], "conversion") == pytest.approx(parasitic, rel=0.01)
+
+
+def test_project_sequence_is_the_default():
+    default, _ = energy.sweep(energy.ideal_side(), 0.5)
+    assert energy.period_energy(default) == pytest.approx(energy.period_energy(swept("project")[0]))
+
+
+def test_paper_reading_with_bottom_plates_in_the_capacitors():
+    # Cpb only in each capacitor, then in each capacitor and to ground; the paper states 1.54
+    capacitor = energy.reference_energy(swept("paper_reading", "capacitor")[0], "conversion")
+    both = energy.reference_energy(swept("paper_reading", "both")[0], "conversion")
+    assert capacitor == pytest.approx(1.31, rel=0.01)
+    assert both == pytest.approx(1.52, rel=0.01)
+
+
+@pytest.mark.parametrize("sequence, period", [("project", 8.80), ("h_down_l_up", 9.68)])
+def test_whole_period_of_each_sequence(sequence, period):
+    assert energy.period_energy(swept(sequence)[0]) == pytest.approx(period, rel=0.01)
+
+
+def test_whole_period_adds_reset_and_sampling():
+    average, _ = swept("paper_reading")
+    parts = [energy.reference_energy(average, part) for part in ("conversion", "reset", "sampling")]
+    assert energy.period_energy(average) == pytest.approx(sum(parts))
+    assert min(parts) > 0.1
+
+
+def test_period_of_missing_parts_counts_only_what_is_there():
+    assert energy.period_energy({"conversion": {"vref": 1.0, "vss": 5.0}, "reset": {"vcm": 0.5}}) == pytest.approx(1.5)
+
+
 # Reading the extracted array
 
 def test_extracted_capacitors_in_units_of_the_mim():
@@ -241,6 +387,16 @@ def test_script_prints_every_figure(tmp_path):
     for name in ("reset_extracted_cu_vref2", "sampling_extracted_cu_vref2", "total_extracted_pj",
                  "vref_pj_power_fast_inputs", "vcm_pj_power_fast_inputs", "conversion_paper_parasitic_cu_vref2"):
         assert name in found
+    assert found["conversion_project_ideal_cu_vref2"] == pytest.approx(found["conversion_ideal_cu_vref2"])
+    assert found["conversion_paper_literal_ideal_cu_vref2"] == pytest.approx(2.15, rel=0.01)
+    assert found["conversion_paper_reading_ideal_cu_vref2"] == pytest.approx(1.27, rel=0.01)
+    assert found["conversion_paper_reading_paper_parasitic_cu_vref2"] == pytest.approx(1.35, rel=0.01)
+    assert found["conversion_paper_reading_bottom_in_capacitor_and_ground_cu_vref2"] == pytest.approx(1.52, rel=0.01)
+    assert found["period_project_ideal_cu_vref2"] == pytest.approx(8.80, rel=0.01)
+    assert found["period_h_down_l_up_ideal_cu_vref2"] == pytest.approx(9.68, rel=0.01)
+    for sequence in energy.SEQUENCES:
+        for part in ("conversion", "period"):
+            assert f"{part}_{sequence}_paper_parasitic_cu_vref2" in found
     assert "note:" in result.stderr
     assert all("=" not in line for line in result.stderr.splitlines())
 
