@@ -5,10 +5,18 @@ vsupply vdd_source 0 {vdd}
 rsupply vdd_source vdd 1
 csupply vdd 0 1n
 
-* inputs at both ends of the range, each shared by two halves
-vsource0 source0 0 0
+* moving inputs, each shared by two halves
+* Near Nyquist the worst droop comes on a side whose held top plate settles at 0 V while its
+* input climbs away from it. The off switch then has its source at 0 V with the gate and body,
+* and its drain follows the input, so it leaks more as the input rises. Each input therefore
+* runs as one side of a full-scale sine at 968.75 kHz that crosses vcm at the hold edge, in0
+* falling and in1 rising, and the first step puts every held plate at 0 V. After the ten
+* decisions both inputs ramp in 5 ns to the ends of the range, in0 to 0 V and in1 to vref, and
+* stay there through the reset and the next sample, which set the device voltages.
+.param omega={2*3.14159265*968.75k} zero_crossing=609.5n moving_end=946n ramp=5n
+bsource0 source0 0 v = (1 - min(max((time - moving_end)/ramp, 0), 1))*(vcm - vref/2*sin(omega*(min(time, moving_end) - zero_crossing)))
+bsource1 source1 0 v = (1 - min(max((time - moving_end)/ramp, 0), 1))*(vcm + vref/2*sin(omega*(min(time, moving_end) - zero_crossing))) + min(max((time - moving_end)/ramp, 0), 1)*vref
 rsource0 source0 in0 1k
-vsource1 source1 0 {vref}
 rsource1 source1 in1 1k
 
 * sample, once at 500 ns and again at 1 us
@@ -24,15 +32,44 @@ vprobe_sample probe_sample 0 0
 vprobe probe_out 0 pwl(0 0 300n 0 310n 20m)
 xprobe 0 probe_out probe_sample vdd 0 sampler
 
+* held values
+* Ideal track and holds copy each top plate, until 620 ns for the first step and until
+* 627.5 ns for a trim at 628 ns. The trim takes out the error of the shares, which move with
+* the corner, so every plate sits within about 0.1 mV of 0 V through the decisions.
+.model hold_switch sw vt=0.5 vh=0.1 ron=1 roff=1e15
+vhold hold 0 pwl(0 1 620n 1 620.1n 0)
+vtrim trim 0 pwl(0 1 627.5n 1 627.6n 0)
+ecopy_high0 copy_high0 0 out_high0 0 1
+ecopy_low0 copy_low0 0 out_low0 0 1
+ecopy_high1 copy_high1 0 out_high1 0 1
+ecopy_low1 copy_low1 0 out_low1 0 1
+shold_high0 copy_high0 held_high0 hold 0 hold_switch
+shold_low0 copy_low0 held_low0 hold 0 hold_switch
+shold_high1 copy_high1 held_high1 hold 0 hold_switch
+shold_low1 copy_low1 held_low1 hold 0 hold_switch
+strim_high0 copy_high0 trimmed_high0 trim 0 hold_switch
+strim_low0 copy_low0 trimmed_low0 trim 0 hold_switch
+strim_high1 copy_high1 trimmed_high1 trim 0 hold_switch
+strim_low1 copy_low1 trimmed_low1 trim 0 hold_switch
+cheld_high0 held_high0 0 1p
+cheld_low0 held_low0 0 1p
+cheld_high1 held_high1 0 1p
+cheld_low1 held_low1 0 1p
+ctrim_high0 trimmed_high0 0 1p
+ctrim_low0 trimmed_low0 0 1p
+ctrim_high1 trimmed_high1 0 1p
+ctrim_low1 trimmed_low1 0 1p
+
 * bottom plate steps
-* The first step at the first decision moves the held value to 0.5 V (input 0) or 0.25 V
-* (input 1). The second, at reset step 1, pushes the high halves to 1.47 V and the low
-* halves to -0.5 V. Each step is divided by the share of the units in the node capacitance.
+* The first step at the first decision moves every held value to 0 V. After the decisions
+* the plates return to 0.5 V (in0) and 0.25 V (in1), the levels the reset steps are set from,
+* and reset step 1 then pushes the high halves to 1.47 V and the low halves to -0.5 V. Each step is divided by the share of the
+* units in the node capacitance, which is larger for the high halves' step above 0.5 V.
 .param share_high=0.985 share_low=0.959 reset_share_high=0.9975
-vplate_high0 plate_high0 0 pwl(0 1 625n 1 625.5n {1+0.5/share_high} 953n {1+0.5/share_high} 953.5n {1+0.5/share_high+0.97/reset_share_high})
-vplate_low0 plate_low0 0 pwl(0 0 625n 0 625.5n {0.5/share_low} 953n {0.5/share_low} 953.5n {-0.5/share_low})
-vplate_high1 plate_high1 0 pwl(0 1 625n 1 625.5n {1-0.75/share_high} 953n {1-0.75/share_high} 953.5n {1-0.75/share_high+1.22/reset_share_high})
-vplate_low1 plate_low1 0 pwl(0 0 625n 0 625.5n {-0.75/share_low} 953n {-0.75/share_low} 953.5n {-1.5/share_low})
+bplate_high0 plate_high0 0 v = 1 - (v(held_high0)*min(max((time - 625n)/0.5n, 0), 1) + v(trimmed_high0)*min(max((time - 628n)/0.5n, 0), 1))/share_high + 0.5/share_high*min(max((time - 948n)/0.5n, 0), 1) + 0.97/reset_share_high*min(max((time - 953n)/0.5n, 0), 1)
+bplate_low0 plate_low0 0 v = - (v(held_low0)*min(max((time - 625n)/0.5n, 0), 1) + v(trimmed_low0)*min(max((time - 628n)/0.5n, 0), 1))/share_low + 0.5/share_low*min(max((time - 948n)/0.5n, 0), 1) - 1/share_low*min(max((time - 953n)/0.5n, 0), 1)
+bplate_high1 plate_high1 0 v = 1 - (v(held_high1)*min(max((time - 625n)/0.5n, 0), 1) + v(trimmed_high1)*min(max((time - 628n)/0.5n, 0), 1))/share_high + 0.25/share_high*min(max((time - 948n)/0.5n, 0), 1) + 1.22/reset_share_high*min(max((time - 953n)/0.5n, 0), 1)
+bplate_low1 plate_low1 0 v = - (v(held_low1)*min(max((time - 625n)/0.5n, 0), 1) + v(trimmed_low1)*min(max((time - 628n)/0.5n, 0), 1))/share_low + 0.25/share_low*min(max((time - 948n)/0.5n, 0), 1) - 0.75/share_low*min(max((time - 953n)/0.5n, 0), 1)
 rplate_high0 plate_high0 bottom_high0 10
 rplate_low0 plate_low0 bottom_low0 10
 rplate_high1 plate_high1 bottom_high1 10
@@ -109,6 +146,8 @@ echo "out_cap_ff = $&out_cap_ff"
 * reset levels reached
 meas tran reset_high0 max v(out_high0) from=954n to=999n
 meas tran reset_low1 min v(out_low1) from=954n to=999n
+meas tran reset_low0 min v(out_low0) from=954n to=999n
+meas tran reset_high1 max v(out_high1) from=954n to=999n
 
 * worst |Vgs|, |Vgd| and |Vds| of every device over the whole run
 * For three terminals the largest of the three differences is half the sum of all three.
