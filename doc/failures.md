@@ -77,3 +77,9 @@ Each entry is a design or bench that did not work, why, and what changed.
 **Comparator noise bench tied to one latch side.** comparator_noise measured the integration time at the fall of latch node la. With the integration capacitor left off one side (the planted capacitor fault), the comparator decided the other way, la never fell, and the bench broke instead of reporting noise. It now follows whichever latch node falls first, and the nominal figures did not change (261 uV at tt).
 
 **DNL read through the noise.** With the comparator's 261 uV and the kT/C noise in the ramp, 16 conversions a code left the histogram's own scatter at about 0.25 LSB a code, so the worst DNL moved between draws by more than the array's error. The ramp now runs with the noise off, which gives the static transfer, and the sine keeps it.
+
+## Sampler stress, continued
+
+**Stack node of the discharge enable.** The stress list of sampler_droop left out the three pull-down and hold devices of gate_low. With them added, the node between XMinn7 and the long XMinn3 reads 1.824 V at ff_hot, 1.684 V at tt and 1.578 V at ss_cold (signoff sim sampler_droop at the three corners, schematic). As delay_p rises, the long device draws part of its channel charge from that small floating node and lifts it above vdd. The figure comes from the quasi-static model, which likely overstates the lift for a 1.5 um channel, but the bench reports it as it is. Reversing the stack only moves the lift to the hold edge. A trial in which XMinn3 alone pulled gate_low down, with XMinp3 overpowering it until delay_p fell, removed the node and read at most 1.495 V on the whole cell (delay_p, kicked below ground by the long device's gate), with tracking within 0.002 LSB of the stacked enable. It was tried only inside the T-switch below, so the cell keeps the stack and sampler_stress now misses at ff_hot too.
+
+**T-switch held at ground.** As a third attempt at sampler_stress, the switch was split into two 0.84 um devices on one gate whose middle node was grounded in hold by a device on bottom_n (ground, since the cell has no vcm pin). A bare middle node was kicked 90 mV below ground by bottom_n as tracking started, which put a reset XH 1.57 V above it, and a 24 fF capacitor on the middle node cut the kick to about 10 mV. The cell then met sampler_stress at 1.495, 1.487 and 1.485 V (ff_hot, tt, ss_cold), sampler_tracking at 0.031, 0.034 and 0.037 LSB, and droop at ff_hot fell from 0.246 to 0.0003 LSB (signoff sim sampler_droop and sampler_track, schematic). The droop bench holds every plate at 0 V, where the off device on out has both ends at ground. With every plate held at +0.5 V in a copy of that deck, the same cell drooped 0.365 LSB at ff_hot against 0.061 LSB for the single switch, because the grounded middle node keeps the full plate voltage across the off device for the whole hold. The T-switch was not adopted. A middle node held at vcm would leave only the plate's distance from vcm across it, but needs a vcm pin on the cell, and the droop bench needs plates away from 0 V before either version can be judged.
