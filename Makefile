@@ -15,7 +15,7 @@ PARAMS   ?= tests/cases/model_typical.params
 PYTHON   ?= python3
 export TMPDIR := /tmp
 
-.PHONY: all build check test signoff plot gds flow clean crossings levels-seeds y-wiring model-run
+.PHONY: all build check test signoff plot gds flow clean crossings levels-seeds y-wiring model-run ratings
 
 # Run the eight typical conversions and print each code as its conversion finishes
 all: build
@@ -97,6 +97,13 @@ check: test signoff
 crossings: build
 	-signoff sim crossings/jasmine_crossings.toml comparator_speed sampler_track settle cdac_cap -j 4 --out build/crossings
 	$(PYTHON) scripts/crossings.py crossings/jasmine_crossings.toml build/crossings doc/crossings.md
+
+# Drive both pins to the rails and 0.1 V beyond them at every corner, and once with vref
+# raised by 5%, and write doc/ratings.md. A missed row is recorded, so the status is not fatal.
+ratings: build
+	-signoff sim ratings/jasmine_ratings.toml ratings --at over=1.0,1.2 -j 6 --out build/ratings
+	-signoff sim ratings/jasmine_ratings.toml ratings --corner tt --at vref=1.05 -j 1 --out build/ratings_vref
+	$(PYTHON) scripts/ratings_table.py build/ratings build/ratings_vref doc/ratings.md
 
 # Run the whole converter over more mismatch samples and write doc/levels_mismatch.md
 SEEDS ?= 11

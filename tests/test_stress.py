@@ -67,3 +67,42 @@ def test_garbled_record_fails(tmp_path):
 def test_missing_record_fails(tmp_path):
     with pytest.raises(BenchError):
         stress.load(tmp_path / "stress.txt")
+
+
+def test_ratings_summary_reads_the_right_conversions():
+    import ratings
+
+    summary = ratings.summarise([512, 666, 1023, 0, 664])
+    assert summary == {"code_positive": 1023, "code_negative": 0, "recovery_lsb": 2}
+    assert ratings.summarise([512, 664, 1023, 0, 666])["recovery_lsb"] == 2
+    with pytest.raises(BenchError):
+        ratings.summarise([512, 666, 1023, 0])
+
+
+def write_ratings_run(top, name, text):
+    folder = top / "spec" / "ratings" / name
+    folder.mkdir(parents=True)
+    (folder / "post.log").write_text(text)
+
+
+def test_ratings_table_reads_each_run_and_judges_the_device(tmp_path):
+    import ratings_table
+
+    write_ratings_run(tmp_path, "tt_over_1.2", "code_positive = 1023\ncode_negative = 0\n"
+                      "recovery_lsb = 0\ndevice_max_v = 1.6527\n")
+    write_ratings_run(tmp_path, "ff_hot_over_1.0", "code_positive = 1023\ncode_negative = 0\n"
+                      "recovery_lsb = 1\ndevice_max_v = 1.4668\n")
+    rows = ratings_table.collect([str(tmp_path)])
+    text = ratings_table.table(rows)
+    assert "| ff_hot | 1.00 | 1.00 | 1023 | 0 | 1 | 1.467 | yes |" in text
+    assert "| tt | 1.00 | 1.20 | 1023 | 0 | 0 | 1.653 | no |" in text
+
+
+def test_ratings_table_fails_on_a_missing_figure_or_folder(tmp_path):
+    import ratings_table
+
+    with pytest.raises(BenchError):
+        ratings_table.collect([str(tmp_path)])
+    write_ratings_run(tmp_path, "tt_over_1.0", "code_positive = 1023\ncode_negative = 0\n")
+    with pytest.raises(BenchError):
+        ratings_table.collect([str(tmp_path)])

@@ -66,6 +66,19 @@ With speed low at the read, 112 idle cycles follow cycle 15, so a conversion per
 
 pd is asynchronous on assertion. It clears code and done at once, opens the samplers, stops the comparator clock and gates the clock of every register. Only the root clock gate and the first stage of the idle divider, which pd holds clear, still see clk. pd is released through two flip-flops, and the sequencer then starts at cycle 0. The first done comes 16 rising clock edges after pd falls, so a converter woken for one sample returns it within one conversion time. The first conversion after a release tracks for three cycles instead of four, because sample rises at the falling edge of cycle 0. Read code before you assert pd.
 
+## Absolute maximum ratings
+
+Every device of the macro is a 1.2 V sg13_lv device, which the kit rates at 1.5 V across any two terminals. The top plates swing beyond the rails during a conversion (XH reaches about +1.47 V in the reset), so the margin left for the input is small. Keep the pins within these limits:
+
+| Pin | Limit |
+|---|---|
+| vinp, vinn | 0 V to vref, each pin |
+| vref | 1.0 V |
+| vcm | 0.5 V |
+| vdd | 1.08 to 1.32 V |
+
+With both pins driven to the rails (±1.0 of full scale) the worst device on a top plate sees 1.465 V at ss_cold, 1.467 V at tt and 1.469 V at ff_hot. With each pin 0.1 V beyond its rail (±1.2 of full scale) the sampler switch of the H half sees 1.651 to 1.654 V, beyond its rating. In both cases the codes clip cleanly to 0 and 1023, and the next conversion of 0.3 of full scale gives the same code as before the overdrive. These figures come from `make ratings` (doc/ratings.md, transistors with the extracted array). The same make target runs the rail-to-rail case at tt with vref raised to 1.05 V, and doc/ratings.md gives its figure. The run watches every device with a terminal on a top plate. The sampler's own devices are judged by the sampler bench (see What is not covered).
+
 ## Electrical characteristics
 
 The corners are tt (1.2 V, 27 C), ss_cold (slow transistors and passives, 1.08 V, -40 C) and ff_hot (fast, 1.32 V, 85 C). The capacitor array is simulated as drawn and extracted (capacitance only). The sampler, comparator and drivers are simulated from their schematics with estimated wire loads, because they are not drawn yet. Each row names where its figures come from.
@@ -128,16 +141,19 @@ model/jasmine_model.sv is a real-number model with the macro's pins (vinp, vinn,
 | cu_ff | fF | Unit capacitor |
 | cx_ff | fF | Undriven capacitance of a side's top plate, split between the halves |
 | cx_hold_ff | fF | Part of cx_ff that holds the input's charge at the end of tracking |
-| cy_ff, cb_ff | fF | Undriven capacitance on Y and on B |
-| cap_sigma_pct_um, unit_area_um2 | %um, um^2 | Unit mismatch, sigma = cap_sigma_pct_um / sqrt(unit_area_um2) |
+| cy_ff, cb_ff | fF | Capacitance of Y and of B to ground |
+| bridge_ff | fF | Bridge between B and Y, with the X-to-Y wiring that lies in parallel with it while Sp2 is closed |
+| wiring_ff_h0 to wiring_ff_h3, wiring_ff_l0 to wiring_ff_l3, wiring_ff_d0 to wiring_ff_d3 | fF | Wiring from each group's bottom plates to its top node, in parallel with the group's units |
+| direct_ff_d0 to direct_ff_d3 | fF | Coupling from each D group's bottom plates straight to X |
+| cap_sigma_pct | % | Sigma of one unit capacitor |
 | mismatch_seed, noise_seed | | Seeds of the unit draws and of the noise |
-| track_error_lsb, track_freq_hz, track_amplitude_v | LSB, Hz, V | Peak tracking error of one side for a sine of that frequency and amplitude |
+| track_error_lsb, track_freq_hz, track_amplitude_v | LSB, Hz, V | Peak tracking error of the differential input for a sine of that frequency and amplitude |
 | droop_lsb | LSB | Change of the held value over the ten decisions, applied to side p |
 | offset_mv_cm001, offset_mv_cm024, offset_mv_cm050 | mV | Comparator offset at 0.01, 0.24 and 0.5 V common mode, where outp flips at vp - vn equal to the offset |
 | noise_uv | uV rms | Comparator input-referred noise |
 | decision_delay_ns | ns | Time from the rising edge of cmp_clk to the decision |
 
-The model bench of the sign-off writes one parameter file for each corner and mismatch draw from block simulations at that corner: the unit capacitor, the array's parasitics from the cdac_cap deck, the held part of Cx from a deck that samples both ends of the range on both sides, the sampler's tracking and droop, the comparator's noise, and its offset at the three common modes by bisection for six fixed seeds, with the array's units drawn from the same seeds. The bisection agrees with the comparator bench's ramp within 0.05 mV on its first sample. tests/cases/model_typical.params holds typical figures, and `make model-run PARAMS=FILE` runs the model's testbench with them.
+The model bench of the sign-off writes one parameter file for each corner and mismatch draw from block simulations at that corner. The unit capacitor and its sigma come from the kit's cap_cmim (the sigma from one fixed-seed mismatch run of 4096 units). The bridge, the couplings of every plate and Cx and Cy come from the extracted array, solved from the steps of the cdac_cap deck and the wiring capacitors of the extraction. The held part of Cx comes from a deck that samples ±0.85 of full scale on both sides, levels that the agreement bench does not compare. The tracking error is the sampler bench's differential figure, the droop comes from the droop bench with a moving input, the decision delay from comparator_speed, and the offset at the three common modes by bisection for six fixed seeds, with the array's units drawn from the same seeds. The bisection agrees with the comparator bench's ramp within 0.05 mV on its first sample. tests/cases/model_typical.params holds typical figures, and `make model-run PARAMS=FILE` runs the model's testbench with them.
 
 ![Model spectrum](model_spectrum.png)
 
@@ -158,5 +174,5 @@ The last plot is one conversion at 0.7 of full scale on transistors with the ext
 - Comparator noise is an estimate from .noise at the balanced point. ngspice's devices are silent in transient, so no transistor run shows noise, and the model's SNDR carries the noise as a drawn figure.
 - SNDR and DNL come from the model, with its parameters simulated at each corner. Settling errors of the drivers (under 0.5 LSB at ss_cold in the settle bench) are not in the model.
 - Mismatch is sampled at typical only: 30 comparator samples, 3 whole-converter samples in the sign-off and 9 in `make levels-seeds`, and 6 draws in the model bench at each corner.
-- The reset test runs in Icarus, which treats a clock going from unknown to 0 as an edge, so a register without a reset could still look reset there.
+- The reset test runs in Icarus, which treats a clock going from unknown to 0 as an edge. The test therefore asserts pd with the clock stopped, where such an edge cannot occur, and a register without reset behind the gated clock fails it (the planted fault fault_reset of the sign-off).
 - The switching-energy figures of the paper are not reproduced (see Switching energy).
