@@ -43,8 +43,9 @@ run
 * Write the waveforms for the datasheet plot
 wrdata waves.txt v(xadc.sample) v(xadc.cmp_clk) v(xadc.xcore.xph) v(xadc.xcore.xpl) v(xadc.xcore.xnh) v(xadc.xcore.xnl) v(xadc.outp) v(xadc.outn) v(xadc.xcore.h0p) v(xadc.xcore.h0n)
 
-* Write the inputs for the post script
+* Write the inputs for the post script, and the top plates before each decision for the agreement bench
 wrdata inputs.txt v(inp_src) v(inn_src)
+wrdata residue.txt v(xadc.cmp_clk) v(xadc.xcore.xpl) v(xadc.xcore.xnl)
 
 * Write the terminals of every device on the top plates, in the order of scripts/stress.py
 wrdata stress.txt v(vinp) v(vinn) v(xadc.xcore.xph) v(xadc.xcore.xpl) v(xadc.xcore.xnh) v(xadc.xcore.xnl) v(xadc.xcore.xsample_ph.gate) v(xadc.xcore.xsample_pl.gate) v(xadc.xcore.xsample_nh.gate) v(xadc.xcore.xsample_nl.gate) v(xadc.xcore.xcdac_p.b) v(xadc.xcore.xcdac_p.g2) v(xadc.xcore.xcdac_p.g4) v(xadc.xcore.xcdac_p.mid) v(xadc.xcore.xcdac_n.b) v(xadc.xcore.xcdac_n.g2) v(xadc.xcore.xcdac_n.g4) v(xadc.xcore.xcdac_n.mid) v(xadc.xcore.xcompare.p) v(xadc.xcore.xcompare.q) v(xadc.xcore.xcompare.tail)

@@ -5,8 +5,9 @@ The plan was reviewed before design by reviewers who worked concrete cases
 through it. Each row gives the failing case they showed, its severity, the fix
 that the design carries, and the run that covers it. Where that run is not built
 yet, the row says so, and the part stands in ``signoff/pending``. Rows
-numbered R2 come from a second reading of the plan, and rows numbered R3 from
-the review of the first cut.
+numbered R2 come from a second reading of the plan, rows numbered R3 from
+the review of the first cut, and rows numbered R4 from the review of the
+landed converter.
 
 .. list-table::
    :header-rows: 1
@@ -246,3 +247,82 @@ the review of the first cut.
      - The bench loads 30 fF and times b1 after the idle cycles at 0.5 and
        0.01 V common mode as well as the decisions within a burst.
      - ``comparator_speed`` (row ``comparator_delay``).
+   * - R4.1
+     - The model's DAC2 steps carried the wrong error. The model bench passed
+       no bridge or direct D-to-X term, so a D unit weighed 1.3% short in the
+       model against about 2.4% long on the drawn array, and the model's DNL
+       spikes had the wrong sign.
+     - Serious
+     - The model bench passes the bridge with the X-to-Y wiring that lies in
+       parallel with it while Sp2 is closed, each plate's wiring and each D
+       group's direct coupling to X at every corner, and cb_ff holds only B's
+       capacitance to ground. The spikes are explained in the README,
+       the datasheet and ``signoff/pending`` (codes 32k - 1 and 32k, -0.40 LSB
+       at tt with no mismatch). No compensation is drawn yet.
+     - ``model`` bench (rows ``model_sndr``, ``model_dnl``), whose DNL moved
+       from 0.49 to 0.74 LSB at tt, and ``agreement`` (row
+       ``agreement_boundary``), which places inputs where the DAC2 error
+       moves a transition.
+   * - R4.2
+     - The agreement row could only come out true: eight DC codes within
+       1 LSB, with the held Cx fitted at the levels it compared.
+     - Serious
+     - The held Cx is fitted at ±0.85 of full scale. The agreement bench
+       compares XL p minus XL n before every rising edge of cmp_clk over the
+       eight levels, and the codes of two inputs 0.25 LSB either side of the
+       transitions into codes 289, 545 and 799. On the same transistor run the
+       earlier model reads 0.88 LSB of residue and flips three boundary codes,
+       the repaired model 0.39 LSB and none (doc/failures.md).
+     - ``agreement`` (rows ``agreement``, ``agreement_residue``,
+       ``agreement_boundary``). agreement_residue misses its 0.25 LSB and is
+       listed in ``signoff/pending`` with what the model leaves out.
+   * - R4.3
+     - The logic draws 93% of the power.
+     - Serious
+     - Not repaired yet. The logic is rebuilt for power next, before the
+       reference buffer is added.
+     - ``power_fast`` and ``power_slow`` as before.
+   * - R4.4
+     - The droop bench held the input still, while near Nyquist it moves
+       through the hold with the held plate near 0 V.
+     - Minor
+     - The droop bench moves both inputs as a full-scale sine near Nyquist
+       moves them, with every held plate trimmed to 0 V, and the model's droop
+       comes from it. Its stress list now also holds the devices of the
+       discharge enable's pull-down.
+     - ``sampler_droop`` (rows ``sampler_droop``, ``sampler_stress``) and the
+       ``model`` bench.
+   * - R4.5
+     - Model parameters that no block simulation set: a tracking term that
+       cancelled in vp - vn, a decision delay of 5 ns at every corner and a
+       typed unit sigma.
+     - Minor
+     - The tracking delay grows with the square of v - vcm and is sized from
+       the tracking bench's differential figure, the decision delay is
+       comparator_speed's figure at the same corner (11.0 ns at ss_cold), and
+       the unit sigma comes from one fixed-seed mismatch run of 4096 cap_cmim
+       units (0.172% at tt).
+     - ``model`` bench, whose log prints every parameter at each corner.
+   * - R4.6
+     - H and L are 23.4 um apart in y, and a gradient across that distance
+       gives an INL tent of 256 times its relative size at ±0.5 of full scale.
+     - Minor
+     - The array is not redrawn in this round. The datasheet states the
+       sensitivity.
+     - Analysis only. No run includes a gradient.
+   * - R4.7
+     - The reset test could pass a register without reset behind a gated
+       clock, because Icarus takes a clock going from unknown to 0 as an edge.
+     - Minor
+     - The reset test asserts pd with the clock stopped and checks the outputs
+       before the clock runs.
+     - ``logic`` (row ``logic_reset``) and the planted fault
+       ``fault_reset`` (``tests/cases/fault_reset.patch``, done without reset),
+       which the row catches.
+   * - R4.8
+     - The plan's conversion table named wrong edges and its gain formula used
+       all of Cx.
+     - Minor
+     - The plan carries the correction. The model and the benches follow the
+       logic's own edges, and the gain comes from the held part of Cx.
+     - ``levels`` (gain_error) and ``agreement``.

@@ -319,8 +319,9 @@ module jasmine_model (
 
     // Tracking delay that grows with the square of the input's distance from vcm. On a
     // differential sine of amplitude A and angular frequency w, a delay k (v - vcm)^2 on each
-    // side leaves a third harmonic of peak k A^3 w / 16 in the difference. An even-order
-    // delay would cancel in the difference, so the bench's differential figure sets k.
+    // side leaves a third harmonic of peak k A^3 w / 16 in the difference. A delay that grows
+    // linearly with v - vcm leaves even harmonics only, which cancel in the difference, so
+    // the square is used and k comes from the bench's differential figure.
     track_delay_ns_per_v2 = 16.0 * track_error_lsb * lsb_v
                             / ((2.0 * track_amplitude_v) ** 3 * 2.0 * PI * track_freq_hz) * 1.0e9;
 

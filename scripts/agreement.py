@@ -10,10 +10,9 @@ import blocks
 import model_bench
 from conversions import BenchError, read_run
 
-# Warm-up conversion, the eight levels, then two inputs either side of three DAC1 to DAC2 boundaries
-CONVERSIONS = 15
-LEVELS = range(1, 9)
-BOUNDARIES = range(9, 15)
+# Conversions of each deck, the first of them a warm-up at zero: the eight levels of the
+# levels deck, or two inputs either side of three DAC1 to DAC2 boundaries
+DECKS = {"levels": 9, "boundary": 7}
 FIRST_START_NS = 93.75
 PERIOD_NS = 500.0
 DECISIONS = 10
@@ -23,8 +22,8 @@ DECISIONS = 10
 BEFORE_EDGE_NS = 0.5
 
 
-def starts():
-    return [FIRST_START_NS + index * PERIOD_NS for index in range(CONVERSIONS)]
+def starts(conversions):
+    return [FIRST_START_NS + index * PERIOD_NS for index in range(conversions)]
 
 
 def code_difference(transistor_codes, model_codes):
@@ -112,17 +111,21 @@ def residue_difference(transistor, model, transistor_codes, model_codes):
 
 
 def main(argv):
-    run_dir = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR")
+    run_dir = os.environ.get("SIGNOFF_DIR")
     vref_text = os.environ.get("SIGNOFF_VREF")
     if not run_dir or not vref_text:
         raise BenchError("SIGNOFF_DIR and SIGNOFF_VREF must be set")
+    if len(argv) != 2 or argv[1] not in DECKS:
+        raise BenchError(f"give the deck, one of {', '.join(DECKS)}")
     vref = float(vref_text)
+    conversions = DECKS[argv[1]]
+    times = starts(conversions)
 
     # Read the transistor run
     print(f"agreement: reading {run_dir}", file=sys.stderr)
-    inputs, codes = read_run(run_dir, starts())
+    inputs, codes = read_run(run_dir, times)
     transistor_codes = np.array(codes, dtype=int)
-    transistor = transistor_residues(os.path.join(run_dir, "residue.txt"), starts())
+    transistor = transistor_residues(os.path.join(run_dir, "residue.txt"), times)
 
     # Simulate the blocks at the run's corner, in a folder of their own
     folder = os.path.join(run_dir, "model")
@@ -150,29 +153,28 @@ def main(argv):
     codes_path = model_bench.run_model(folder, "agreement", parameters, "levels",
                                        [f"+levels={levels_text}", f"+residue={residue_path}"])
     model_codes = np.array(model_bench.read_code_list(codes_path), dtype=int)
-    if len(model_codes) != CONVERSIONS:
-        raise BenchError(f"the model wrote {len(model_codes)} codes for {CONVERSIONS} conversions")
-    model = model_residues(residue_path, CONVERSIONS)
+    if len(model_codes) != conversions:
+        raise BenchError(f"the model wrote {len(model_codes)} codes for {conversions} conversions")
+    model = model_residues(residue_path, conversions)
 
     # Scale the residues to input LSBs with the transistors' own top-plate gain
-    levels = list(LEVELS)
-    gain = top_plate_gain(inputs[levels], transistor[levels, 0])
+    compared = list(range(1, conversions))
+    gain = top_plate_gain(inputs[compared], transistor[compared, 0])
     lsb_v = gain * 2.0 * vref / 1024.0
 
     # Compare conversion by conversion
-    for index in list(LEVELS) + list(BOUNDARIES):
+    for index in compared:
         count = compared_decisions(transistor_codes[index], model_codes[index])
         worst = np.max(np.abs(transistor[index][:count] - model[index][:count])) / lsb_v
         print(f"agreement: {inputs[index]:+.6f} V, transistors {transistor_codes[index]}, "
               f"model {model_codes[index]}, residues within {worst:.3f} LSB over {count} decisions",
               file=sys.stderr)
 
-    boundaries = list(BOUNDARIES)
+    residue = residue_difference(transistor[compared], model[compared],
+                                 transistor_codes[compared], model_codes[compared]) / lsb_v
     print(f"top_plate_gain = {gain:.5f}")
-    print(f"code_difference_lsb = {code_difference(transistor_codes[levels], model_codes[levels])}")
-    print(f"residue_lsb = {residue_difference(transistor[levels], model[levels], transistor_codes[levels], model_codes[levels]) / lsb_v:.4f}")
-    print(f"boundary_code_difference_lsb = {code_difference(transistor_codes[boundaries], model_codes[boundaries])}")
-    print(f"boundary_residue_lsb = {residue_difference(transistor[boundaries], model[boundaries], transistor_codes[boundaries], model_codes[boundaries]) / lsb_v:.4f}")
+    print(f"code_difference_lsb = {code_difference(transistor_codes[compared], model_codes[compared])}")
+    print(f"residue_lsb = {residue:.4f}")
     return 0
 
 

@@ -120,6 +120,16 @@ def test_top_plate_gain_is_the_slope_and_rejects_nonsense():
         agreement.top_plate_gain(inputs[:2], inputs[:2])
 
 
-def test_agreement_starts_follow_the_deck():
-    times = agreement.starts()
-    assert len(times) == 15 and times[0] == 93.75 and times[14] == pytest.approx(7093.75)
+def test_agreement_starts_follow_the_decks():
+    times = agreement.starts(agreement.DECKS["levels"])
+    assert len(times) == 9 and times[0] == 93.75 and times[8] == pytest.approx(4093.75)
+    assert len(agreement.starts(agreement.DECKS["boundary"])) == 7
+
+
+def test_an_unknown_deck_fails(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", "/nonexistent")
+    monkeypatch.setenv("SIGNOFF_VREF", "1.0")
+    with pytest.raises(BenchError):
+        agreement.main(["agreement.py", "sine"])
+    with pytest.raises(BenchError):
+        agreement.main(["agreement.py"])

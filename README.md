@@ -87,11 +87,13 @@ The figures below come from one whole `signoff run` of signoff/jasmine.toml and 
 
 The logic's share of the power is OpenSTA's figure for the routed netlist with its clock tree and extracted wiring, with the activity of the same run and each output loaded with the analog pin it drives: 96.6 uW at 2 MS/s (clock tree 24.3, registers 55.3, combinational 17.0) and 18.7 uW at 250 kS/s. That is about twice the plan's 50 uW for the logic, and both rows still hold, power_slow with 12% margin. The vdd, vref and vcm pins of the analog core take 6.2, 1.5 and -0.08 uW at 2 MS/s. The routed logic is 138.5 um square at 40% utilisation, about a third of which is the stock power ring's margin. With the two drawn arrays (13,546 um2) the macro would take at least 0.033 mm2 before the samplers, comparator and drivers are drawn, against the plan's 0.02 mm2.
 
-The model's SNDR is the worst over six mismatch draws at each corner, each with its own comparator offsets at the three common modes (largest shift 0.49 mV) and its own unit capacitors. Its DNL comes from a noise-free ramp, and its spikes lie every 32 codes, where the parasitic on Y shortens the DAC2 steps, and at code 512.
+The model's SNDR is the worst over six mismatch draws at each corner, each with its own comparator offsets at the three common modes and its own unit capacitors. Its DNL comes from a noise-free ramp. The spikes are negative and lie at codes 32k - 1 and 32k, where b5 flips and the last DAC1 step (16 LSB) is weighed against the four DAC2 steps (15 LSB). On the drawn array a D unit weighs about 2.7% more than its share, because the X-to-Y wiring lies in parallel with the bridge while Sp2 is closed and the D plates couple to X directly, so each of those codes is about 15 x 2.7% = 0.40 LSB narrow (model with the typical block figures, no mismatch and no noise). The transitions where only b6 flips weigh DAC2 against itself, so the DAC2 error cancels there. About 0.44 Cu more on Y, or a bridge 2.7% smaller, would cancel the spikes in the model. Neither is drawn yet, so model_dnl and model_sndr_stretch stand in signoff/pending.
+
+The agreement bench runs the eight levels and, in a second deck, two inputs 0.25 LSB either side of the transitions into codes 289, 545 and 799, on transistors and on the model with the corner's block figures. It compares the codes and the difference of the two XL nodes just before every rising edge of cmp_clk, up to the first decision that differs. The boundary codes all agree, and the residues agree within 0.39 LSB against the project's 0.25 LSB, a miss that signoff/pending explains.
 
 The undriven top-plate capacitance of the drawn array is almost twice the plan's budget, because the top-plate wiring adds about 0.5 Cu in the extraction. The converter still works at every corner, but its gain error grows with it, so the codes at 0.95 of full scale come within 5 to 9 LSB of the ends. doc/crossings.md (from `make crossings`) gives each block's shortest bench at the crossing corners: every row holds there except this one.
 
-The switching energy of the paper (1.3 Cu Vref^2 ideal, 1.54 with its parasitics) is not reproduced: this sequence's conversion cycles cost 2.80 and 3.77 Cu Vref^2 with the same accounting, which reproduces the literature's 1363.3 and 255.5 Cu Vref^2 for the conventional and the monotonic arrays. The fine steps through the bridge cost 2.42 of the 2.80. doc/datasheet.md gives the parts and the comparison with the vref energy measured on transistors.
+The switching energy of the paper (1.3 Cu Vref^2 ideal, 1.54 with its parasitics) is not reproduced. With the accounting that reproduces the literature's 1363.3 and 255.5 Cu Vref^2 for the conventional and the monotonic arrays, this sequence's conversion cycles cost 2.80 and 3.77 Cu Vref^2, and the paper's text read literally costs 2.15 and 3.91. One reading of the paper gives 1.27 ideal, but 1.31 to 1.52 with its parasitics, depending on where the bottom-plate parasitic is placed. doc/datasheet.md gives the sequences, the whole-period figures and the comparison with the vref energy measured on transistors.
 
 doc/cdac_layout.png shows the drawn array (`make gds`, then scripts/plot_layout.py). doc/conversion.png, doc/model_spectrum.png and doc/model_linearity.png are drawn by `make plot` from the sign-off run.
 

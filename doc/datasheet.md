@@ -119,7 +119,18 @@ These figures come from the power_fast and power_slow benches of the sign-off ru
 
 ## Switching energy
 
-The array's switching energy is counted by scripts/energy.py over every output code, from the charge that vref and vcm deliver at each event. With ideal capacitors it reproduces the literature's averages for a conventional 10-bit array (1363.3 Cu Vref^2) and for monotonic switching (255.5 Cu Vref^2), and this sequence's conversion cycles (4 to 12) cost 2.80 Cu Vref^2. The paper states 1.3 Cu Vref^2, and 1.54 with its parasitic assumption (top plate 0.1 of the array, bottom plates 0.15 Cu a unit), for which the script gives 3.77 (Sections 4.1 and 5.2 of "Energy-efficient split-capacitor switching scheme with a unit bridge capacitor for SAR ADCs"). The difference lies in the fine steps through the bridge, which cost 2.42 of the 2.80 because each one swings Y by up to a quarter of vref. No accounting tried (vref only, drawn charge only, dissipated energy, half of the two sides) gives both of the paper's figures, so the difference stands as a listed miss.
+The array's switching energy is counted by scripts/energy.py over every output code, from the charge that vref and vcm deliver at each event. With ideal capacitors it reproduces the literature's averages for a conventional 10-bit array (1363.3 Cu Vref^2) and for monotonic switching (255.5 Cu Vref^2). With the same accounting the script counts four switching sequences, over the conversion cycles (4 to 12) and over a whole period with the reset and the next sampling:
+
+| Sequence | Conversion, ideal | Conversion, paper's parasitics | Whole period, ideal |
+|---|---|---|---|
+| This design (the half moved in b2 goes either way in b3 to b5) | 2.80 | 3.77 | 8.80 |
+| H groups only down and L groups only up in b3 to b5 | 1.93 | 2.85 | 9.68 |
+| The paper's text read literally (first step on side n) | 2.15 | 3.91 | 9.90 |
+| A reading of the paper (DAC2 always down on the higher side) | 1.27 | 1.35 | 9.02 |
+
+The figures are in Cu Vref^2 per conversion (energy bench at tt, sign-off configuration). The paper's parasitics are a top plate of 0.1 of the array and 0.15 Cu of bottom plate per unit, to ground. The paper states 1.3 Cu Vref^2, and 1.54 with its parasitics (Sections 4.1 and 5.2 of "Energy-efficient split-capacitor switching scheme with a unit bridge capacitor for SAR ADCs"). The reading in the last row gives 1.27 ideal, but with the parasitics 1.31 when the bottom-plate parasitic is added to each capacitor as the paper's equation 6 writes it, 1.35 to ground and 1.52 with both, so the paper's second figure is not reproduced. The text's own sequence gives 2.15 and 3.91. This design keeps its sequence because it costs less over a whole period, which is what the supplies deliver: the charge credited when an H group drops to vcm is drawn back from vref when XH is sampled again.
+
+The parts of this design's period:
 
 | Part, per conversion | Ideal | Paper's parasitics | Extracted array, tt |
 |---|---|---|---|
@@ -157,7 +168,7 @@ The model bench of the sign-off writes one parameter file for each corner and mi
 
 ![Model spectrum](model_spectrum.png)
 
-The spectrum above is the model's sine of 1024 conversions near Nyquist at -0.5 dBFS, with the block figures of the typical corner and the first mismatch draw of the model bench. The linearity below is the model's static ramp with the same draw, with about 16 conversions a code. The spikes every 32 codes come from the Y parasitic, which shortens the DAC2 steps, and the one at code 512 from the droop of one side and the comparator's offset shift.
+The spectrum above is the model's sine of 1024 conversions near Nyquist at -0.5 dBFS, with the block figures of the typical corner and the first mismatch draw of the model bench. The linearity below is the model's static ramp with the same draw, with about 16 conversions a code. The negative spikes at codes 32k - 1 and 32k come from the DAC1 to DAC2 boundary. There b5 flips, and the last DAC1 step (16 LSB) is weighed against the four DAC2 steps (15 LSB). On the drawn array a D unit weighs about 2.7% more than its share, because the X-to-Y wiring lies in parallel with the bridge while Sp2 is closed and the D plates couple to X directly, so each of those codes is about 0.40 LSB narrow at tt. Where only b6 flips (codes 32k + 16), DAC2 is weighed against itself and the error cancels. The spike at code 512 comes from the droop of one side and the comparator's offset shift.
 
 ![Model linearity](model_linearity.png)
 
@@ -176,3 +187,5 @@ The last plot is one conversion at 0.7 of full scale on transistors with the ext
 - Mismatch is sampled at typical only: 30 comparator samples, 3 whole-converter samples in the sign-off and 9 in `make levels-seeds`, and 6 draws in the model bench at each corner.
 - The reset test runs in Icarus, which treats a clock going from unknown to 0 as an edge. The test therefore asserts pd with the clock stopped, where such an edge cannot occur, and a register without reset behind the gated clock fails it (the planted fault fault_reset of the sign-off).
 - The switching-energy figures of the paper are not reproduced (see Switching energy).
+- The H units of each side sit in one row and the L units in another, 23.4 um apart in y. No run includes a gradient across them, because the extracted MIMs are identical and the mismatch draws are random. By analysis, a gradient that makes the H units larger than the L units by a fraction d bends the transfer into a tent with 256 d LSB of INL at ±0.5 of full scale, so 0.1% between the rows gives about 0.26 LSB.
+- The model's top-plate residues agree with the transistors within 0.39 LSB, not the project's 0.25 LSB. It leaves out a slow tail after the first step (0.27 LSB at the second decision) that comes from the blocks on the top plate, the voltage dependence of the junction capacitance on X, and the sampler's static nonlinearity (see signoff/pending).

@@ -52,6 +52,8 @@ Each entry is a design or bench that did not work, why, and what changed.
 
 **done rose before code.** done was decoded on the same clock edge that loaded code through the output clock gate, so it rose one gate delay earlier, and a consumer latching code on the rising edge of done could take the old code. done is now registered on the falling edge of cycle 14, half a clock period after code changes. The decision enables stay decoded from the cycle counter, because decoding them from the step register would race the falling edge of the comparator clock, which lags the gated clock through its gate.
 
+**Reset test that passed a register without reset.** The reset test ran the clock while it asserted pd. In Icarus the gated clock then falls from unknown to 0, which loads a register without reset as if by a real edge, so such a register looked reset. The test now asserts pd with the clock stopped and checks the outputs before the clock runs. With the reset taken off done (tests/cases/fault_reset.patch) it reports one unknown output, and logic_reset fails (signoff sim logic on a patched copy).
+
 ## Benches
 
 **Co-simulation hung.** ngspice waited forever once the Icarus module had an output port wider than 32 bits. The wrapper now splits the outputs into four ports of at most 24 bits, listed in one output vector in the deck.
@@ -77,6 +79,14 @@ Each entry is a design or bench that did not work, why, and what changed.
 **Comparator noise bench tied to one latch side.** comparator_noise measured the integration time at the fall of latch node la. With the integration capacitor left off one side (the planted capacitor fault), the comparator decided the other way, la never fell, and the bench broke instead of reporting noise. It now follows whichever latch node falls first, and the nominal figures did not change (261 uV at tt).
 
 **DNL read through the noise.** With the comparator's 261 uV and the kT/C noise in the ramp, 16 conversions a code left the histogram's own scatter at about 0.25 LSB a code, so the worst DNL moved between draws by more than the array's error. The ramp now runs with the noise off, which gives the static transfer, and the sine keeps it.
+
+**DAC2 with the wrong sign in the model.** The model bench gave the model one drawn unit as the bridge, no coupling from the D plates straight to X, and counted B's couplings to X and Y as capacitance to ground. A D unit then weighed 1.3% less than its share in the model, while on the drawn array it weighs about 2.4% more, because the X-to-Y wiring lies in parallel with the bridge while Sp2 is closed (1.044 Cu at tt) and the D plates couple 0.3 fF to X directly. The model's DNL spikes at every 32nd code therefore had the wrong sign. The bench now passes the bridge with that wiring, each plate's wiring and each D group's direct coupling from the extraction at every corner, and cb_ff holds only B's capacitance to ground. With the block figures of the agreement run at tt, no mismatch and no noise, the static ramp now reads -0.40 LSB of DNL at codes 32k - 1 and 32k, where the earlier model read +0.20 LSB.
+
+**An agreement that could not fail.** The agreement bench compared eight codes within 1 LSB, with no noise and no mismatch, and the held part of Cx was fitted at the two outer levels it compared. A DAC2 error of 3% moves a code by at most half an LSB inside a segment, so the row read 0 LSB with the error above in place. The bench now compares XL p minus XL n 0.5 ns before each rising edge of cmp_clk, up to the first decision that differs (row agreement_residue), and the codes of two inputs 0.25 LSB either side of the transitions into codes 289, 545 and 799 (row agreement_boundary). The held Cx is fitted at ±0.85 of full scale. On the same transistor run the model before this repair reads 0.88 LSB of residue and gives 288, 544 and 799 where the transistors give 289, 545 and 798, while all eight level codes still agree. The repaired model reads 0.39 LSB and gives every boundary code (signoff sim agreement at tt, extracted array; the earlier model was run on that transistor run with its own block figures and one added line that writes its residues).
+
+**Boundary inputs where the DAC2 error cancels.** The first boundary deck placed its inputs around the transitions into codes 272, 528 and 784. There only b6 flips, and it weighs the first DAC2 step against the three smaller ones and the last decision, so a scale error of DAC2 cancels. The last DAC1 step (16 LSB) is weighed against the whole of DAC2 where b5 flips, every 32 codes, and a DAC2 that is long by a fraction e moves the transitions into codes 32k - 1 and 32k + 1 by 15e LSB. The deck now uses the transitions into 289, 545 and 799.
+
+**Tracking term that cancelled.** The model applied the sampler's tracking error as a delay proportional to v - vcm on each side, which leaves only even harmonics, and those cancel in vp - vn. track_error_lsb therefore moved no model figure. The delay now grows with (v - vcm) squared, and its size comes from the tracking bench's differential figure.
 
 ## Sampler stress, continued
 
