@@ -173,9 +173,7 @@ foreach pair 0 1
     let peak = (peak+across+abs(peak-across))/2
     let across = (abs(v({$inst}.gate_low)-v({$inst}.delay_p))+abs(v({$inst}.delay_p)-n_vdd)+abs(v({$inst}.gate_low)-n_vdd))/2
     let peak = (peak+across+abs(peak-across))/2
-    let across = (abs(v({$inst}.gate_low)-v({$inst}.sample_p))+abs(v({$inst}.sample_p)-v({$inst}.stack))+abs(v({$inst}.gate_low)-v({$inst}.stack)))/2
-    let peak = (peak+across+abs(peak-across))/2
-    let across = (abs(v({$inst}.stack)-v({$inst}.delay_p))+abs(v({$inst}.delay_p)-n_vss)+abs(v({$inst}.stack)-n_vss))/2
+    let across = (abs(v({$inst}.gate_low)-v({$inst}.delay_p))+abs(v({$inst}.delay_p)-n_vss)+abs(v({$inst}.gate_low)-n_vss))/2
     let peak = (peak+across+abs(peak-across))/2
     let across = (abs(v({$inst}.delay_n)-v({$inst}.sample_p))+abs(v({$inst}.sample_p)-n_vdd)+abs(v({$inst}.delay_n)-n_vdd))/2
     let peak = (peak+across+abs(peak-across))/2

@@ -8,15 +8,18 @@ XMinp2 sample_p sample_n vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29
 XMinn2 sample_p sample_n vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u $ drives the kick device and two inverters
 
 * discharge enable
-* gate_low is a NAND of sample_p and delay_p. It rises from sample_p, so the hold edge is
-* fast and its timing depends little on vin. It falls only after delay_p and
-* slowly, so the discharge path still holds the gate at ground while pass_gate kicks. A
-* faster fall, or one from sample_p, drove the gate about 20 mV below ground, which put a
-* reset XH more than 1.5 V above it. XMinp7 keeps gate_low from floating between the two.
+* gate_low rises from sample_p, so the hold edge is fast and its timing depends little on
+* vin. It falls only after delay_p and slowly, so the discharge path still holds the gate at
+* ground while pass_gate kicks. A faster fall, or one from sample_p, drove the gate about
+* 20 mV below ground, which put a reset XH more than 1.5 V above it. XMinp7 keeps gate_low
+* from floating between the two.
+* The long device pulls down alone and XMinp3 overrides it until delay_p falls. An NMOS on
+* sample_p in series left a node between the two that the long channel's charge pushed
+* above vdd or below ground. The channel also kicks delay_p about 0.18 V above vdd at the
+* hold edge (ff_hot), so a larger gate area puts the delay stage over 1.5 V.
 XMinp3 gate_low sample_p vdd vdd sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.435p ad=0.435p ps=3.58u pd=3.58u $ wide, sets the sampling edge
 XMinp7 gate_low delay_p vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u $ minimum, only holds gate_low high until delay_p rises
-XMinn7 gate_low sample_p stack vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u $ small against the long device below
-XMinn3 stack delay_p vss vss sg13_lv_nmos w=0.15u l=1.5u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u $ long, fall of about 1 ns
+XMinn3 gate_low delay_p vss vss sg13_lv_nmos w=0.15u l=1.5u ng=1 as=0.0435p ad=0.0435p ps=0.88u pd=0.88u $ long for the slow fall, narrow so XMinp3 wins at the hold edge
 
 * bottom plate and body enable
 * Three minimum stages delay bottom_n both ways. In hold the bottom plate and the switch

@@ -83,3 +83,5 @@ Each entry is a design or bench that did not work, why, and what changed.
 **Stack node of the discharge enable.** The stress list of sampler_droop left out the three pull-down and hold devices of gate_low. With them added, the node between XMinn7 and the long XMinn3 reads 1.824 V at ff_hot, 1.684 V at tt and 1.578 V at ss_cold (signoff sim sampler_droop at the three corners, schematic). As delay_p rises, the long device draws part of its channel charge from that small floating node and lifts it above vdd. The figure comes from the quasi-static model, which likely overstates the lift for a 1.5 um channel, but the bench reports it as it is. Reversing the stack only moves the lift to the hold edge. A trial in which XMinn3 alone pulled gate_low down, with XMinp3 overpowering it until delay_p fell, removed the node and read at most 1.495 V on the whole cell (delay_p, kicked below ground by the long device's gate), with tracking within 0.002 LSB of the stacked enable. It was tried only inside the T-switch below, so the cell keeps the stack and sampler_stress now misses at ff_hot too.
 
 **T-switch held at ground.** As a third attempt at sampler_stress, the switch was split into two 0.84 um devices on one gate whose middle node was grounded in hold by a device on bottom_n (ground, since the cell has no vcm pin). A bare middle node was kicked 90 mV below ground by bottom_n as tracking started, which put a reset XH 1.57 V above it, and a 24 fF capacitor on the middle node cut the kick to about 10 mV. The cell then met sampler_stress at 1.495, 1.487 and 1.485 V (ff_hot, tt, ss_cold), sampler_tracking at 0.031, 0.034 and 0.037 LSB, and droop at ff_hot fell from 0.246 to 0.0003 LSB (signoff sim sampler_droop and sampler_track, schematic). The droop bench holds every plate at 0 V, where the off device on out has both ends at ground. With every plate held at +0.5 V in a copy of that deck, the same cell drooped 0.365 LSB at ff_hot against 0.061 LSB for the single switch, because the grounded middle node keeps the full plate voltage across the off device for the whole hold. The T-switch was not adopted. A middle node held at vcm would leave only the plate's distance from vcm across it, but needs a vcm pin on the cell, and the droop bench needs plates away from 0 V before either version can be judged.
+
+**Discharge enable without the stack.** With the two NMOS devices swapped, so that the small XMinn7 on sample_p held the lower end while delay_p rose, the lift at the start of tracking was gone, but at the hold edge the long device returned its channel charge to the floating node and pulled it to -0.435 V, 1.739 V below gate_low at ff_hot and 1.625 V at tt (signoff sim sampler_droop, runs/sampler2/swap_droop_ff_hot and swap_droop_tt, schematic). XMinn7 was then removed, and XMinn3 now pulls gate_low down alone, with XMinp3 overriding it for the three gate delays until delay_p falls. Every node of the enable is driven, and its devices read at most 1.495, 1.376 and 1.247 V at ff_hot, tt and ss_cold (runs/sampler2/single_droop_*, schematic). The ff_hot figure is delay_p against ground (XMinn3, XMinn5 and XMinn6), which the long channel kicks 0.18 V above vdd as gate_low rises at the hold edge, not below ground as first noted, so the delay stage has only 5 mV of margin. The gate still dips about 13 mV below ground at ff_hot when the kick device fires, as with the stack, and sampler_tracking reads 0.026, 0.042 and 0.041 LSB, droop at ff_hot 0.246 LSB and stress_sine at ff_hot 1.468 V (signoff sim sampler_track, sampler_droop and stress_sine, schematic). The reset case on XMswitch moved by less than 1 mV, to 1.511 V (tt) and 1.534 V (ss_cold), so sampler_stress still misses at those corners.
