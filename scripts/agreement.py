@@ -8,7 +8,7 @@ import numpy as np
 
 import blocks
 import model_bench
-from conversions import BenchError, read_run
+from conversions import BenchError, load_table, read_run
 
 # Conversions of each deck, the first of them a warm-up at zero: the eight levels of the
 # levels deck, or two inputs either side of three DAC1 to DAC2 boundaries
@@ -48,10 +48,7 @@ def rising_edges(time_ns, clock_v):
 
 def transistor_residues(path, starts_ns):
     """XL of side p minus XL of side n before each decision, DECISIONS per conversion."""
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise BenchError(f"{path}: unreadable residue record") from error
+    data = load_table(path, "residue record")
     if data.shape[1] != 6 or data.shape[0] < 2:
         raise BenchError(f"{path}: expected time and value columns of cmp_clk, XL p and XL n")
     time_ns = data[:, 0] * 1e9
@@ -68,10 +65,7 @@ def transistor_residues(path, starts_ns):
 
 def model_residues(path, conversions):
     """The model's residue file in conversions of DECISIONS, in the order they were written."""
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise BenchError(f"{path}: unreadable residue line") from error
+    data = load_table(path, "residue line")
     if data.shape != (conversions * DECISIONS, 2):
         raise BenchError(f"{path}: {data.shape[0]} residues for {conversions} conversions")
     if np.any(np.diff(data[:, 0]) <= 0):

@@ -85,14 +85,21 @@ def read_codes(code_text, starts_ns):
     return codes
 
 
+def load_table(path, what):
+    """Columns of numbers from a file, or BenchError naming what the file should hold."""
+    import numpy as np
+
+    try:
+        return np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise BenchError(f"{path}: unreadable {what}") from error
+
+
 def read_inputs(path, times_ns):
     """Differential input at each time, from a wrdata file of the two source nodes."""
     import numpy as np
 
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise BenchError(f"{path}: unreadable input record") from error
+    data = load_table(path, "input record")
     if data.shape[1] != 4 or data.shape[0] < 2:
         raise BenchError(f"{path}: expected time and value columns of vinp and vinn")
     time_ns = data[:, 0] * 1e9

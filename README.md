@@ -112,6 +112,7 @@ You need the `signoff` command, which is the project's sign-off: its last line s
 | `make crossings` | Runs each block's shortest bench at the crossings of the corners and writes doc/crossings.md |
 | `make levels-seeds` | Runs the whole converter over more mismatch samples (`SEEDS`, 11 by default) and writes doc/levels_mismatch.md |
 | `make y-wiring` | Runs the typical levels on the schematic array with and without three units of wiring on Y |
+| `make ratings` | Drives both inputs to the rails and 0.1 V beyond them at every corner, and once with vref at 1.05 V, and writes doc/ratings.md |
 
 The test command is `make check`. CI runs it through `.ci/run`.
 
@@ -131,4 +132,5 @@ The test command is `make check`. CI runs it through `.ci/run`.
 | tests | pytest tests of the scripts; tests/cases holds the planted faults, the model's parameter files, the Y wiring patch and the generator of the rule script's layouts |
 | signoff | Sign-off configurations, the copy of the specification's limits, and the pending list |
 | crossings | The configuration of the crossing corners, which CI does not run |
+| ratings | The configuration of the overdrive runs, which CI does not run |
 | doc | Datasheet, design review table, design failures, records and plots |

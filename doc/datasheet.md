@@ -77,7 +77,7 @@ Every device of the macro is a 1.2 V sg13_lv device, which the kit rates at 1.5 
 | vcm | 0.5 V |
 | vdd | 1.08 to 1.32 V |
 
-With both pins driven to the rails (±1.0 of full scale) the worst device on a top plate sees 1.465 V at ss_cold, 1.467 V at tt and 1.469 V at ff_hot. With each pin 0.1 V beyond its rail (±1.2 of full scale) the sampler switch of the H half sees 1.651 to 1.654 V, beyond its rating. In both cases the codes clip cleanly to 0 and 1023, and the next conversion of 0.3 of full scale gives the same code as before the overdrive. These figures come from `make ratings` (doc/ratings.md, transistors with the extracted array). The same make target runs the rail-to-rail case at tt with vref raised to 1.05 V, and doc/ratings.md gives its figure. The run watches every device with a terminal on a top plate. The sampler's own devices are judged by the sampler bench (see What is not covered).
+With both pins driven to the rails (±1.0 of full scale) the worst device on a top plate sees 1.465 V at ss_cold, 1.466 V at tt and 1.468 V at ff_hot. With each pin 0.1 V beyond its rail (±1.2 of full scale) the sampler switch of the H half sees 1.651 to 1.654 V, beyond its rating. With vref raised to 1.05 V and the pins at its rails it sees 1.533 V at tt, because the reset excursion of XH grows with vref, so vref must not exceed 1.0 V. In every case the codes clip cleanly to 0 and 1023, and the next conversion of 0.3 of full scale gives the same code as before the overdrive. These figures come from `make ratings` (doc/ratings.md, transistors with the extracted array). The run watches every device with a terminal on a top plate. The sampler's own devices are judged by the sampler bench (see What is not covered).
 
 ## Electrical characteristics
 
