@@ -139,8 +139,10 @@ landed converter.
    * - 16
      - CPU time was undercounted once faults rerun at every corner.
      - Minor
-     - Faults aim at short benches.
-     - The CI log's time, with the four faults.
+     - Faults aim at short benches: the sampler fault at ``sampler_tracking``,
+       the comparator fault at ``comparator_delay``, and the two logic faults
+       at ``logic_bench`` and ``logic_reset``.
+     - The CI log's time, with the four faults of ``signoff/jasmine.toml``.
    * - R2.1
      - ``levels_corners`` could pass on the schematic DAC. With 3 Cu of wiring
        on Y in a layout, the DAC2 steps shrink by 16/19 and each DAC1 boundary

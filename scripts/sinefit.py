@@ -8,6 +8,9 @@ import numpy as np
 
 LSB = 2.0 * 1.0 / 1024
 SIDES = ("p_high", "p_low", "n_high", "n_low")
+
+# The tracking bench's input, 31 cycles of the sine in every 64 held samples
+INPUT_CYCLES, INPUT_SAMPLES = 31, 64
 PAIRS = (("p_high", "n_high"), ("p_low", "n_low"))
 
 
@@ -48,8 +51,27 @@ def residual(values, cycles):
     return values - basis @ coefficients
 
 
+def input_cycles(count):
+    """Cycles of the bench's input in a record of count samples."""
+    if count % INPUT_SAMPLES:
+        raise ValueError(f"{count} samples hold no whole number of the input's cycles")
+    return INPUT_CYCLES * count // INPUT_SAMPLES
+
+
 def worst_error_lsb(values):
-    return float(np.max(np.abs(residual(values, tone_bin(values))))) / LSB
+    """Largest departure from the best-fit sine at the input's frequency.
+
+    The fit stays at the input's frequency even when no tone stands out, so a sampler
+    that stops tracking fails by the size of its error instead of by a missing figure.
+    """
+    return float(np.max(np.abs(residual(values, input_cycles(len(values)))))) / LSB
+
+
+def strongest_bin(values):
+    try:
+        return str(tone_bin(values))
+    except ValueError:
+        return "none standing out"
 
 
 def main():
@@ -66,7 +88,7 @@ def main():
     worst = 0.0
     for side, (_, values) in records.items():
         error = worst_error_lsb(values)
-        print(f"{side}: {len(values)} samples, tone in bin {tone_bin(values)}, worst error {error:.4f} LSB")
+        print(f"{side}: {len(values)} samples, strongest tone in bin {strongest_bin(values)}, worst error {error:.4f} LSB")
         worst = max(worst, error)
 
     # Fit the difference of each half pair

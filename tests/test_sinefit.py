@@ -136,3 +136,14 @@ def test_record_without_tone_fails():
     noise = 1e-3 * np.random.default_rng(1).standard_normal(COUNT)
     with pytest.raises(ValueError):
         sinefit.tone_bin(noise)
+
+
+def test_a_sampler_that_stops_tracking_fails_by_size():
+    print("checking a record whose upper half never follows the input")
+    values = np.minimum(held(), 0.6)
+    assert sinefit.worst_error_lsb(values) > 20
+
+
+def test_a_record_of_another_length_fails():
+    with pytest.raises(ValueError):
+        sinefit.worst_error_lsb(held()[:40])

@@ -34,7 +34,7 @@ code[9:0] changes on a rising clock edge in cycle 14 and done rises on the falli
 
 ## Results
 
-The figures below come from one whole `signoff run` of signoff/jasmine.toml and signoff/cdac.toml at commit e493e8f, as `make check` runs them ("sign-off run" in the table), and from the make targets named. The table lists every row of the specification's limits and every row of the project's own. The column "From" says what was simulated: "transistors" means the analog blocks as transistors with the capacitor array as drawn and extracted (capacitance only) and the sampler, comparator and drivers from their schematics, which are not drawn yet; "block" means one block's bench in the same way; "model" means the real-number model with parameters that the model bench simulated at that corner. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 85 C). `signoff/pending` lists every row that is not met and every part that is not built.
+The figures below come from one whole `signoff run` of signoff/jasmine.toml and signoff/cdac.toml in `.ci/run` on a clean clone at commit bfb71ae, as `make check` runs them ("sign-off run" in the table), and from the make targets named. The table lists every row of the specification's limits and every row of the project's own. The column "From" says what was simulated: "transistors" means the analog blocks as transistors with the capacitor array as drawn and extracted (capacitance only) and the sampler, comparator and drivers from their schematics, which are not drawn yet; "block" means one block's bench in the same way; "model" means the real-number model with parameters that the model bench simulated at that corner. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 85 C). `signoff/pending` lists every row that is not met and every part that is not built.
 
 ### Rows of the specification
 
@@ -43,13 +43,13 @@ The figures below come from one whole `signoff run` of signoff/jasmine.toml and 
 | levels_typical: code error over the eight levels, best-fit gain and offset removed | 2 LSB | 0.18 LSB | tt | transistors | sign-off run, levels |
 | levels_corners: the same at every corner | 2 LSB | 0.18 LSB (worst) | ff_hot | transistors | sign-off run, levels |
 | gain_error (reported) | | +3.3 to +4.2% | all | transistors | sign-off run, levels |
-| model_sndr: SNDR near Nyquist at -0.5 dBFS, worst of six mismatch draws | 56 dB | 58.97 dB (worst); 59.48 at tt, 59.95 at ss_cold | ff_hot | model | sign-off run, model |
-| model_sndr_stretch | 58 dB | 58.97 dB | ff_hot | model | sign-off run, model |
-| model_dnl (stretch) | 0.5 LSB | 0.69 LSB (missed); 0.49 at tt, 0.42 at ss_cold | ff_hot | model | sign-off run, model |
-| agreement: model against transistors over the eight levels | 1 LSB | 0 LSB | tt | model and transistors | sign-off run, agreement |
+| model_sndr: SNDR near Nyquist at -0.5 dBFS, worst of six mismatch draws | 56 dB | 57.47 dB (worst); 58.26 at tt, 58.80 at ss_cold | ff_hot | model | sign-off run, model |
+| model_sndr_stretch | 58 dB | 57.47 dB (missed) | ff_hot | model | sign-off run, model |
+| model_dnl (stretch) | 0.5 LSB | 1.00 LSB (missed); 0.74 at tt, 0.68 at ss_cold | ff_hot | model | sign-off run, model |
+| agreement: model against transistors over the eight levels | 1 LSB | 1 LSB (codes 7 and 1016 read 8 and 1015 on the model) | tt | model and transistors | sign-off run, agreement |
 | comparator_offset: sigma of 30 samples at the worst common mode | 4 mV | 2.36 mV | tt | block | sign-off run, comparator |
 | comparator_noise (reported, estimate from .noise) | | 261 uV; 193 at ss_cold, 338 at ff_hot | all | block | sign-off run, comparator_noise |
-| power_fast: total power at 2 MS/s | 120 uW | 104.2 uW | tt | transistors and routed logic | sign-off run, power_fast |
+| power_fast: total power at 2 MS/s | 120 uW | 103.5 uW | tt | transistors and routed logic | sign-off run, power_fast |
 | power_slow: average power at 250 kS/s | 25 uW | 19.65 uW | tt | transistors and routed logic | sign-off run, power_slow |
 | wake: first code after power-down against the third | 1 LSB | 0 LSB | all | transistors | sign-off run, wake |
 | logic_bench: failed checks of the self-checking bench | 0 | 0 | | model with RTL, synthesised netlist | sign-off run, logic |
@@ -64,12 +64,14 @@ The figures below come from one whole `signoff run` of signoff/jasmine.toml and 
 | Row | Limit | Value | Corner | From | Run |
 |---|---|---|---|---|---|
 | levels_mismatch: code error with mismatch, worst of 3 samples | 2 LSB | 0.65 LSB | tt | transistors | sign-off run, levels |
+| agreement_residue: XL p minus XL n before each decision, model against transistors, eight levels | 0.25 LSB | 0.39 LSB (missed) | tt | model and transistors | sign-off run, agreement |
+| agreement_boundary: codes 0.25 LSB either side of the transitions into 289, 545 and 799 | 0.5 LSB | 0 LSB | tt | model and transistors | sign-off run, agreement_boundary |
 | Code error with mismatch, worst of 9 samples (record) | 2 LSB | 0.65 LSB | tt | transistors | `make levels-seeds`, doc/levels_mismatch.md |
 | settle_cycle4, settle_cycle5, settle_cycle6: XL 14 ns after the edge | 0.5 LSB | 0.43, 0.23, 0.05 LSB | ss_cold | block | sign-off run, settle |
 | settle_levels: each settled step against charge conservation | 8% | 6.8% | ff_hot | block | sign-off run, settle |
-| sampler_tracking: full-scale sine near Nyquist, worst single side | 0.1 LSB | 0.044 LSB | ss_cold | block | sign-off run, sampler_track |
-| sampler_droop: over the ten decisions | 0.25 LSB | 0.18 LSB | ff_hot | block | sign-off run, sampler_droop |
-| sampler_stress: both halves at their reset extremes on one input | 1.5 V | 1.53 V (missed) | ss_cold | block | sign-off run, sampler_droop |
+| sampler_tracking: full-scale sine near Nyquist, worst single side | 0.1 LSB | 0.042 LSB | tt | block | sign-off run, sampler_track |
+| sampler_droop: over the ten decisions, input moving as a sine near Nyquist | 0.25 LSB | 0.246 LSB | ff_hot | block | sign-off run, sampler_droop |
+| sampler_stress: both halves at their reset extremes on one input | 1.5 V | 1.534 V (missed); 1.511 at tt, 1.495 at ff_hot | ss_cold | block | sign-off run, sampler_droop |
 | comparator_delay: 1 mV into 30 fF, b1 after the idle cycles included | 12 ns | 11.0 ns | ss_cold | block | sign-off run, comparator_speed |
 | comparator_noise_budget | 350 uV | 338 uV | ff_hot | block | sign-off run, comparator_noise |
 | comparator_shift: offset shift from 0.5 V to 0.24 and 0.01 V, worst of 30 samples | 1 mV | 0.8 mV | tt | block | sign-off run, comparator |
@@ -77,15 +79,15 @@ The figures below come from one whole `signoff run` of signoff/jasmine.toml and 
 | array_stress: Sp4 over the conversion and the reset | 1.5 V | 1.46 V | ss_cold | block | sign-off run, settle |
 | array_x_parasitic (reported) | | 0.62 to 0.76 Cu | all | drawn array | sign-off run, cdac_cap |
 | topplate_x_parasitic: top plate with its samplers and comparator | 0.5 Cu | 0.93 Cu (missed) | ff_hot | drawn array and blocks | sign-off run, cdac_cap |
-| topplate_sine_stress: 0 dBFS sine near Nyquist | 1.5 V | 1.47 V | ff_hot | transistors | sign-off run, stress_sine |
-| topplate_device_stress: the eight levels | 1.5 V | 1.45 V | ff_hot | transistors | sign-off run, levels |
+| topplate_sine_stress: 0 dBFS sine near Nyquist | 1.5 V | 1.468 V | ff_hot | transistors | sign-off run, stress_sine |
+| topplate_device_stress: the eight levels | 1.5 V | 1.445 V | ff_hot | transistors | sign-off run, levels |
 | energy_conversion_ideal, energy_conversion_paper_parasitic (reported) | | 2.80, 3.77 Cu Vref^2 | | energy script | sign-off run, energy |
 | energy_conversion_extracted, energy_reset_extracted, energy_sampling_extracted (reported) | | 4.43, 1.56, 5.69 Cu Vref^2 | tt | energy script, drawn array | sign-off run, energy |
 | energy_total_extracted (reported) | | 0.58 pJ; 0.62 at ss_cold, 0.54 at ff_hot | tt | energy script, drawn array | sign-off run, energy |
 | energy_vref_power_fast, energy_vcm_power_fast (reported) | | 0.62 pJ, -0.06 pJ a conversion | tt | energy script, drawn array | sign-off run, energy |
 | Array DRC in the kit's deck, LVS, the rule script's LU.b and wide-metal rows | 0 errors, match, 0 | 0, match, 0 | | drawn array | sign-off run of signoff/cdac.toml |
 
-The logic's share of the power is OpenSTA's figure for the routed netlist with its clock tree and extracted wiring, with the activity of the same run and each output loaded with the analog pin it drives: 96.6 uW at 2 MS/s (clock tree 24.3, registers 55.3, combinational 17.0) and 18.7 uW at 250 kS/s. That is about twice the plan's 50 uW for the logic, and both rows still hold, power_slow with 12% margin. The vdd, vref and vcm pins of the analog core take 6.2, 1.5 and -0.08 uW at 2 MS/s. The routed logic is 138.5 um square at 40% utilisation, about a third of which is the stock power ring's margin. With the two drawn arrays (13,546 um2) the macro would take at least 0.033 mm2 before the samplers, comparator and drivers are drawn, against the plan's 0.02 mm2.
+The logic's share of the power is OpenSTA's figure for the routed netlist with its clock tree and extracted wiring, with the activity of the same run and each output loaded with the analog pin it drives: 95.8 uW at 2 MS/s (clock tree 24.1, registers 54.9, combinational 16.9) and 18.7 uW at 250 kS/s. That is about twice the plan's 50 uW for the logic, and both rows still hold, power_slow with 12% margin. The vdd, vref and vcm pins of the analog core take 6.2, 1.5 and -0.08 uW at 2 MS/s. The routed logic is 138.5 um square at 40% utilisation, about a third of which is the stock power ring's margin. With the two drawn arrays (13,546 um2) the macro would take at least 0.033 mm2 before the samplers, comparator and drivers are drawn, against the plan's 0.02 mm2.
 
 The model's SNDR is the worst over six mismatch draws at each corner, each with its own comparator offsets at the three common modes and its own unit capacitors. Its DNL comes from a noise-free ramp. The spikes are negative and lie at codes 32k - 1 and 32k, where b5 flips and the last DAC1 step (16 LSB) is weighed against the four DAC2 steps (15 LSB). On the drawn array a D unit weighs about 2.7% more than its share, because the X-to-Y wiring lies in parallel with the bridge while Sp2 is closed and the D plates couple to X directly, so each of those codes is about 15 x 2.7% = 0.40 LSB narrow (model with the typical block figures, no mismatch and no noise). The transitions where only b6 flips weigh DAC2 against itself, so the DAC2 error cancels there. About 0.44 Cu more on Y, or a bridge 2.7% smaller, would cancel the spikes in the model. Neither is drawn yet, so model_dnl and model_sndr_stretch stand in signoff/pending.
 

@@ -87,16 +87,16 @@ The corners are tt (1.2 V, 27 C), ss_cold (slow transistors and passives, 1.08 V
 |---|---|---|---|---|---|---|
 | Resolution | | 10 | | bit | | |
 | Conversion rate, fast and slow | | 2, 0.25 | | MS/s | logic | 32 MHz clock |
-| SNDR near Nyquist at -0.5 dBFS, worst of six mismatch draws | 58.97 (ff_hot) | 59.48 | 59.95 (ss_cold) | dB | model | sign-off run, model |
-| DNL, worst of six mismatch draws | 0.42 (ss_cold) | 0.49 | 0.69 (ff_hot) | LSB | model | sign-off run, model |
+| SNDR near Nyquist at -0.5 dBFS, worst of six mismatch draws | 57.47 (ff_hot) | 58.26 | 58.80 (ss_cold) | dB | model | sign-off run, model |
+| DNL, worst of six mismatch draws | 0.68 (ss_cold) | 0.74 | 1.00 (ff_hot) | LSB | model | sign-off run, model |
 | Code error over eight levels, best-fit gain and offset removed | 0.18 | 0.18 | 0.18 (ff_hot) | LSB | transistors | sign-off run, levels |
 | Code error with mismatch, worst of 3 samples | | 0.65 | | LSB | transistors | sign-off run, levels |
 | Gain error | +3.3 (ss_cold) | +3.7 | +4.2 (ff_hot) | % | transistors | sign-off run, levels |
 | Offset at zero input (best-fit line, no mismatch) | | -0.5 | | LSB | transistors | sign-off run, levels |
 | Comparator offset, sigma of 30 samples | | 2.36 | | mV | comparator | sign-off run, comparator |
 | Comparator noise, estimate from .noise | 193 (ss_cold) | 261 | 338 (ff_hot) | uV rms | comparator | sign-off run, comparator_noise |
-| Input tracking error at 969 kHz, one side | 0.026 (ff_hot) | 0.039 | 0.044 (ss_cold) | LSB | sampler | sign-off run, sampler_track |
-| Power at 2 MS/s, all supplies with vref and vcm | | 104.2 | | uW | transistors and routed logic | sign-off run, power_fast |
+| Input tracking error at 969 kHz, one side | 0.026 (ff_hot) | 0.042 | 0.041 (ss_cold) | LSB | sampler | sign-off run, sampler_track |
+| Power at 2 MS/s, all supplies with vref and vcm | | 103.5 | | uW | transistors and routed logic | sign-off run, power_fast |
 | Power at 250 kS/s | | 19.65 | | uW | transistors and routed logic | sign-off run, power_slow |
 | First code after power-down against the third | 0 | 0 | 0 | LSB | transistors | sign-off run, wake |
 | Latency from the hold to code | | 10.5 | | clock cycles | logic | |
@@ -104,7 +104,17 @@ The corners are tt (1.2 V, 27 C), ss_cold (slow transistors and passives, 1.08 V
 | Area of one side's drawn array with its switches | | 6,773 | | um^2 | drawn array | sign-off run, cdac.toml |
 | Area of the routed logic | | 19,180 | | um^2 | routed logic | `make flow` |
 
-"Transistors" means the whole converter with the array as drawn and extracted, the other analog blocks from their schematics and the routed logic in co-simulation. The power figures include the logic's share from OpenSTA on the routed netlist with its clock tree and wiring (96.6 uW at 2 MS/s, 18.7 uW at 250 kS/s). Power at ss_cold and ff_hot was not simulated, because the power rows are judged at typical.
+"Transistors" means the whole converter with the array as drawn and extracted, the other analog blocks from their schematics and the routed logic in co-simulation. The power figures include the logic's share from OpenSTA on the routed netlist with its clock tree and wiring (95.8 uW at 2 MS/s, 18.7 uW at 250 kS/s). Power at ss_cold and ff_hot was not simulated, because the power rows are judged at typical.
+
+### Input range
+
+The top plate's own capacitance raises the gain by +3.3 to +4.2%, so the codes clip before the input reaches full scale. Within the differential inputs below no code clips, from the best-fit gain and offset of the eight levels at each corner (sign-off run, levels, transistors). Beyond them the code reads 0 or 1023.
+
+| Corner | Gain error | Offset | Differential input without clipping |
+|---|---|---|---|
+| ss_cold | +3.33% | -0.5 LSB | ±0.966 vref |
+| tt | +3.70% | -0.5 LSB | ±0.962 vref |
+| ff_hot | +4.17% | -0.5 LSB | ±0.958 vref |
 
 ## What vref and vcm must supply
 

@@ -68,6 +68,8 @@ Each entry is a design or bench that did not work, why, and what changed.
 
 **Whole-converter run stopped at 222 ns.** With mismatch sample 1, the levels run stopped in the first b1 decision with 'timestep too small'. The comparator was not metastable (p and q were 20 mV apart), and the same deck ran through with reltol = 1e-5, with trapezoidal integration or with a 0.5 ns maximum step. With the 1 ns step of the deck, the gear integrator stepped 0.28 ns into the start of the latch's regeneration and then found no solution at any shorter step. The whole-converter decks now limit the step to 0.5 ns, and the three samples run through (signoff sim levels at tt, 3 samples).
 
+**Planted sampler fault counted as not caught.** The sampler fault was moved from levels_typical to the shorter sampler_tracking. Its faulted samplers lose the sine's peaks, so at tt and ss_cold the sine fit found no tone that stood out and stopped without a figure. The sign-off counts a row without a figure as an error, not as a catch, and the fault failed in the CI run at bfb71ae. The fit now stays at the input's known frequency (31 cycles in 64 samples), and the faulted samplers read 34 to 103 LSB, while the good ones read the same 0.026 to 0.042 LSB as before (sinefit on the runs of that CI run).
+
 ## Model
 
 **Offset search stopped on 'timestep too small'.** In the first whole run with the planted capacitor fault, one bisection step of the offset deck stopped at 24.7 ns inside the latch's regeneration, so the model bench exited without a figure and the fault counted as not caught. The deck's 2 ns maximum step let the gear integrator step into the regeneration, as the whole-converter decks once did. A 0.25 ns step runs every draw, and the offsets of the good comparator did not move (-4.553, -4.700 and -4.895 mV on seed 1).
