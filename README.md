@@ -34,7 +34,7 @@ code[9:0] changes on a rising clock edge in cycle 14 and done rises on the falli
 
 ## Results
 
-The figures below come from one whole `signoff run` of signoff/jasmine.toml and signoff/cdac.toml in `.ci/run` on a clean clone at commit bfb71ae, as `make check` runs them ("sign-off run" in the table), and from the make targets named. The table lists every row of the specification's limits and every row of the project's own. The column "From" says what was simulated: "transistors" means the analog blocks as transistors with the capacitor array as drawn and extracted (capacitance only) and the sampler, comparator and drivers from their schematics, which are not drawn yet; "block" means one block's bench in the same way; "model" means the real-number model with parameters that the model bench simulated at that corner. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 85 C). `signoff/pending` lists every row that is not met and every part that is not built.
+The figures below come from one whole `signoff run` of signoff/jasmine.toml and signoff/cdac.toml in `.ci/run` on a clean clone at commit 88f4b6a, as `make check` runs them ("sign-off run" in the table), and from the make targets named. The table lists every row of the specification's limits and every row of the project's own. The column "From" says what was simulated: "transistors" means the analog blocks as transistors with the capacitor array as drawn and extracted (capacitance only) and the sampler, comparator and drivers from their schematics, which are not drawn yet; "block" means one block's bench in the same way; "model" means the real-number model with parameters that the model bench simulated at that corner. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 85 C). `signoff/pending` lists every row that is not met and every part that is not built.
 
 ### Rows of the specification
 
