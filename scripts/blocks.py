@@ -124,13 +124,6 @@ def unit_capacitance_ff(corner):
         raise BenchError(str(error)) from error
 
 
-def array_parasitics(corner):
-    """Undriven top plate, Y and bridge over Cu, the top plate with its samplers and comparator."""
-    names = ["topplate_cx_over_cu", "cy_over_cu", "bridge_over_cu"]
-    figures = corner.run("array", "benches/cdac_cap.sp", expect=names)
-    return tuple(figures[name] for name in names)
-
-
 # Second differences of the stepped array deck: X step, D step, and D step with the blocks
 STEP_MEASURES = {"dxa": "xa", "dya": "ya", "dxb": "xb", "dyb": "yb", "fdxb": "fxb", "fdyb": "fyb"}
 TOP_NODES = ("xh", "xl", "b")
@@ -309,15 +302,3 @@ def comparator_offsets_mv(corner, seed=None):
     if any(abs(abs(value) - OFFSET_WINDOW_MV) < 0.1 for value in offsets):
         raise BenchError(f"{name}: an offset reached the edge of the search window")
     return dict(zip(("cm050", "cm024", "cm001"), offsets))
-
-
-def node_capacitance_ff(netlist_text, node):
-    """Sum of the extracted wiring capacitors on one node of the array."""
-    try:
-        _, wiring = energy.read_extracted(netlist_text)
-    except energy.EnergyError as error:
-        raise BenchError(str(error)) from error
-    values = [farads for pair, farads in wiring.items() if node in pair]
-    if not values:
-        raise BenchError(f"no capacitor on node {node} of the array")
-    return sum(values) * 1e15

@@ -8,10 +8,10 @@ import numpy as np
 
 LSB = 2.0 * 1.0 / 1024
 SIDES = ("p_high", "p_low", "n_high", "n_low")
+PAIRS = (("p_high", "n_high"), ("p_low", "n_low"))
 
 # The tracking bench's input, 31 cycles of the sine in every 64 held samples
 INPUT_CYCLES, INPUT_SAMPLES = 31, 64
-PAIRS = (("p_high", "n_high"), ("p_low", "n_low"))
 
 
 def read_held(path):

@@ -20,19 +20,6 @@ HEADER = """* tt
 .temp 27
 """
 
-NETLIST = """* cells
-.subckt cdac xh xl b y
-X1 y b cap_cmim l=5.7u w=5.7u
-Cw0 b d0 1.5e-17
-Cw1 b vss 4.0e-15
-Cw2 g2 b 5.0e-16
-Cw3 xl vss 9.0e-15
-.ends
-.subckt other b
-C1 b 0 1e-12
-.ends
-"""
-
 
 def ideal_stepped(held_over_cu, cx_over_cu, cy_over_cu, bridge_over_cu, vd=0.95, vref=1.0):
     series = bridge_over_cu * (15 + cy_over_cu) / (15 + cy_over_cu + bridge_over_cu)
@@ -71,16 +58,83 @@ def test_mismatch_header_without_libraries_fails():
         blocks.mismatch_header(".temp 27\n", 1)
 
 
-def test_node_capacitance_sums_only_the_named_subcircuit_and_node():
-    assert blocks.node_capacitance_ff(NETLIST, "b") == pytest.approx(4.515, abs=1e-9)
-    assert blocks.node_capacitance_ff(NETLIST, "xl") == pytest.approx(9.0, abs=1e-9)
+PLATES = ("h0", "h1", "h2", "h3", "l0", "l1", "l2", "l3", "d0", "d1", "d2", "d3")
+
+ARRAY = "* one side\n.subckt cdac xh xl b y\n" + "".join(
+    f"Cp{index} {plate} {'y' if plate.startswith('d') else 'x' + plate[0]} {index + 1}e-16\n"
+    for index, plate in enumerate(PLATES)) + """Cd0 d0 xl 2e-16
+Cd1 xh d1 5e-17
+Cb1 b vss 4e-15
+Cb2 g2 b 5e-16
+Cb3 b y 8e-16
+Cb4 b l0 3e-17
+Cx1 xl vss 9e-15
+.ends
+"""
 
 
-def test_node_capacitance_of_a_missing_node_or_a_garbled_value_fails():
+def test_array_wiring_sorts_plates_direct_couplings_and_b_to_ground():
+    print("checking the wiring of a small extracted side")
+    wiring = blocks.array_wiring_ff(ARRAY)
+    assert wiring["plates"]["h0"] == pytest.approx(0.1)
+    assert wiring["plates"]["l0"] == pytest.approx(0.5 + 0.03)
+    assert wiring["plates"]["d0"] == pytest.approx(0.9)
+    assert wiring["direct"]["d0"] == pytest.approx(0.2)
+    assert wiring["direct"]["d1"] == pytest.approx(0.05)
+    assert wiring["direct"]["d3"] == 0.0
+    assert wiring["b_ground"] == pytest.approx(4.5)
+
+
+def test_array_wiring_without_a_plate_or_with_a_garbled_value_fails():
     with pytest.raises(BenchError):
-        blocks.node_capacitance_ff(NETLIST, "y")
+        blocks.array_wiring_ff(ARRAY.replace("Cp11 d3 y 12e-16\n", ""))
     with pytest.raises(BenchError):
-        blocks.node_capacitance_ff(NETLIST.replace("4.0e-15", "four"), "b")
+        blocks.array_wiring_ff(ARRAY.replace("4e-15", "four"))
+
+
+def stepped(x_drive, d_drive, cx, cy, bridge, direct, vstep=0.5, vstep_y=0.25):
+    """X and Y responses of an ideal network to the X step and to the D step."""
+    cx_total = x_drive + cx + bridge + direct
+    cy_total = d_drive + cy + bridge
+    determinant = cx_total * cy_total - bridge ** 2
+    dxa, dya = x_drive * vstep * cy_total / determinant, x_drive * vstep * bridge / determinant
+    dxb = (direct * vstep_y * cy_total + bridge * d_drive * vstep_y) / determinant
+    dyb = (cx_total * d_drive * vstep_y + bridge * direct * vstep_y) / determinant
+    return {"dxa": dxa, "dya": dya, "dxb": dxb, "dyb": dyb, "fdxb": dxb, "fdyb": dyb}
+
+
+def test_solve_array_recovers_a_known_network():
+    print("checking the array solve on a network with known parts")
+    solved = blocks.solve_array(stepped(16.2, 15.1, 0.7, 0.22, 1.04, 0.006), 16.2, 15.1, 0.5, 0.25)
+    assert solved["bridge"] == pytest.approx(1.04, rel=1e-9)
+    assert solved["cy"] == pytest.approx(0.22, rel=1e-9)
+    assert solved["direct"] == pytest.approx(0.006, rel=1e-9)
+    assert solved["cx_array"] == pytest.approx(0.706, rel=1e-9)
+    assert solved["topplate_cx"] == pytest.approx(0.706, rel=1e-9)
+
+
+def test_solve_array_tells_a_long_bridge_from_a_large_y():
+    long_bridge = blocks.solve_array(stepped(16, 15, 0.7, 0.2, 1.3, 0.0), 16, 15, 0.5, 0.25)
+    large_y = blocks.solve_array(stepped(16, 15, 0.7, 0.5, 1.0, 0.0), 16, 15, 0.5, 0.25)
+    assert long_bridge["bridge"] == pytest.approx(1.3) and long_bridge["cy"] == pytest.approx(0.2)
+    assert large_y["bridge"] == pytest.approx(1.0) and large_y["cy"] == pytest.approx(0.5)
+
+
+def test_solve_array_with_a_dead_step_fails():
+    differences = stepped(16, 15, 0.7, 0.2, 1.0, 0.0)
+    differences["dya"] = 0.0
+    with pytest.raises(BenchError):
+        blocks.solve_array(differences, 16, 15, 0.5, 0.25)
+
+
+def test_step_differences_take_the_second_difference_and_need_every_measure():
+    figures = {f"{prefix}{index}": value for prefix in blocks.STEP_MEASURES.values()
+               for index, value in enumerate((0.30, 0.31, 0.52))}
+    differences = blocks.step_differences(figures)
+    assert differences["dxa"] == pytest.approx(0.20)
+    del figures["fyb2"]
+    with pytest.raises(BenchError):
+        blocks.step_differences(figures)
 
 
 def test_worst_draw_in_either_order():
