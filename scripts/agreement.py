@@ -8,22 +8,16 @@ import numpy as np
 
 import blocks
 import model_bench
-from conversions import BenchError, load_table, read_run
+from conversions import PERIOD_NS, BenchError, conversion_starts, load_table, read_run
 
 # Conversions of each deck, the first of them a warm-up at zero: the eight levels of the
 # levels deck, or two inputs either side of three DAC1 to DAC2 boundaries
 DECKS = {"levels": 9, "boundary": 7}
-FIRST_START_NS = 93.75
-PERIOD_NS = 500.0
 DECISIONS = 10
 
 # The residue is read this long before each rising edge of cmp_clk, once the array has settled
 # and before the comparator's kick reaches the top plates.
 BEFORE_EDGE_NS = 0.5
-
-
-def starts(conversions):
-    return [FIRST_START_NS + index * PERIOD_NS for index in range(conversions)]
 
 
 def code_difference(transistor_codes, model_codes):
@@ -113,7 +107,7 @@ def main(argv):
         raise BenchError(f"give the deck, one of {', '.join(DECKS)}")
     vref = float(vref_text)
     conversions = DECKS[argv[1]]
-    times = starts(conversions)
+    times = conversion_starts(conversions)
 
     # Read the transistor run
     print(f"agreement: reading {run_dir}", file=sys.stderr)

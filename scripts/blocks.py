@@ -214,20 +214,20 @@ def array_network(corner, cu_ff, netlist_text):
     wiring = array_wiring_ff(netlist_text)
     figures = corner.run("array", "benches/cdac_cap.sp", expect=["topplate_cx_over_cu"])
     vstep, vstep_y = step_sizes(os.path.join(corner.root, "benches", "array_steps.inc"))
-    x_wiring = sum(wiring["plates"][plate] for plate in energy.HIGH_PLATES + energy.LOW_PLATES)
-    d_wiring = sum(wiring["plates"][plate] for plate in energy.FINE_PLATES)
-    h_wiring = sum(wiring["plates"][plate] for plate in energy.HIGH_PLATES)
-    solved = solve_array(step_differences(figures), 16 + x_wiring / cu_ff, 15 + d_wiring / cu_ff,
-                         vstep, vstep_y)
+
+    # What the stepped plates drive, in Cu: their units and their wiring to their own top node
+    def drive(units, plates):
+        return units + sum(wiring["plates"][plate] for plate in plates) / cu_ff
+
+    drives = {
+        "x_drive": drive(16, energy.HIGH_PLATES + energy.LOW_PLATES),
+        "d_drive": drive(15, energy.FINE_PLATES),
+        "h_drive": drive(8, energy.HIGH_PLATES),
+    }
+    solved = solve_array(step_differences(figures), drives["x_drive"], drives["d_drive"], vstep, vstep_y)
     log("array at the low level: bridge %.4f, Cy %.4f, top plate %.4f, direct %.4f Cu"
         % (solved["bridge"], solved["cy"], solved["topplate_cx"], solved["direct"]))
-    return {
-        "solved": solved,
-        "wiring": wiring,
-        "x_drive": 16 + x_wiring / cu_ff,
-        "d_drive": 15 + d_wiring / cu_ff,
-        "h_drive": 8 + h_wiring / cu_ff,
-    }
+    return {"solved": solved, "wiring": wiring, **drives}
 
 
 def held_over_cu(stepped_v, input_v, vref, cx_over_cu, cy_over_cu, bridge_over_cu,

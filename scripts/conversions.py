@@ -8,9 +8,19 @@ DONE_TOLERANCE_NS = 5.0
 SAMPLE_OFFSET_NS = 109.375
 LSB_PER_VOLT_AT_1V = 512.0
 
+# Fast-mode schedule of the whole-converter decks: the first conversion starts at 93.75 ns,
+# after power-down is released at 50 ns, and one follows every 500 ns
+FIRST_START_NS = 93.75
+PERIOD_NS = 500.0
+
 
 class BenchError(Exception):
     pass
+
+
+def conversion_starts(count, first_ns=FIRST_START_NS, period_ns=PERIOD_NS):
+    """Start times of count conversions in a row, in ns."""
+    return [first_ns + index * period_ns for index in range(count)]
 
 
 def done_time(start_ns):

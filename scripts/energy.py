@@ -443,10 +443,14 @@ class Sequence:
 
 SEQUENCES = {
     "project": Sequence("higher_down", "moved_half", "tracking"),
+    "lower_up": Sequence("lower_up", "moved_half", "tracking"),
     "h_down_l_up": Sequence("higher_down", "h_down_l_up", "tracking"),
     "paper_literal": Sequence("side_n", "h_down_l_up", "tracking"),
     "paper_reading": Sequence("higher_down", "h_down_l_up", "higher_down"),
 }
+# Sequences reported over the conversion and the whole period. lower_up, the first step
+# of the paper's figure 2 with this design's other steps, only splits the first step's cost.
+REPORTED = ("project", "h_down_l_up", "paper_literal", "paper_reading")
 STEP_DOWN = {"vref": "vcm", "vcm": "vss"}
 STEP_UP = {"vss": "vcm", "vcm": "vref"}
 
@@ -454,11 +458,11 @@ STEP_UP = {"vss": "vcm", "vcm": "vref"}
 class Converter:
     """Both sides of the array stepped through the cycles of one conversion."""
 
-    def __init__(self, side_capacitors, vcm, lower_side_up=False, sequence="project"):
+    def __init__(self, side_capacitors, vcm, sequence="project"):
         if sequence not in SEQUENCES:
             raise EnergyError(f"unknown sequence '{sequence}'")
         rules = SEQUENCES[sequence]
-        self.first = "lower_up" if lower_side_up else rules.first
+        self.first = rules.first
         self.coarse = rules.coarse
         self.fine = rules.fine
         fixed = {"vss": ("vss", 0.0), "vcm": ("vcm", vcm), HELD: (HELD, 0.0)}
@@ -603,14 +607,14 @@ def code_input(code, vcm):
     return inputs["p"], inputs["n"]
 
 
-def sweep(side_capacitors, vcm, lower_side_up=False, sequence="project"):
+def sweep(side_capacitors, vcm, sequence="project"):
     """Average energy by part and source over one conversion of each code's centre.
 
     The codes run in order after a warm-up conversion of the last, so each
     sampling starts from the previous conversion's reset state. The charge is
     linear in the node voltages, so the average is that of independent inputs.
     """
-    converter = Converter(side_capacitors, vcm, lower_side_up, sequence)
+    converter = Converter(side_capacitors, vcm, sequence)
     converter.convert(*code_input(CODES - 1, vcm))
     average = {}
     codes = []
@@ -714,29 +718,33 @@ def main():
     print(f"vref_pj_power_fast_inputs = {window.get('vref', 0.0) * scale:.5f}")
     print(f"vcm_pj_power_fast_inputs = {window.get('vcm', 0.0) * scale:.5f}")
 
-    # Work the paper's order and its parasitics apart
-    say("sweeping the ideal array in the paper's order and with bottom-plate parasitics alone")
-    paper_order, _ = sweep(ideal_side(), vcm, lower_side_up=True)
-    bottom_only, _ = sweep(paper_side(top_fraction=0.0), vcm)
-    explain(results["ideal"], results["paper_parasitic"], paper_order, bottom_only)
-
-    # Count every sequence over its conversion and its whole period
+    # Count every sequence over its conversion and its whole period; the project's own
+    # sequence on the ideal and paper arrays is the sweep above
     reading = {}
-    for name in SEQUENCES:
+    for name in REPORTED:
         arrays = [("ideal", ideal_side()), ("paper_parasitic", paper_side())]
         if name == "paper_reading":
             arrays += [("bottom_in_capacitor", paper_side(bottom="capacitor")),
                        ("bottom_in_capacitor_and_ground", paper_side(bottom="both"))]
         for array, side in arrays:
-            say(f"sweeping {CODES} codes of the {name} sequence on the {array.replace('_', ' ')} array")
-            average, codes = sweep(side, vcm, sequence=name)
-            if array == "ideal" and sorted(codes) != list(range(CODES)):
-                raise EnergyError(f"the {name} sequence did not give every code once")
+            if name == "project":
+                average = results[array]
+            else:
+                say(f"sweeping {CODES} codes of the {name} sequence on the {array.replace('_', ' ')} array")
+                average, codes = sweep(side, vcm, sequence=name)
+                if array == "ideal" and sorted(codes) != list(range(CODES)):
+                    raise EnergyError(f"the {name} sequence did not give every code once")
             conversion = reference_energy(average, "conversion")
             print(f"conversion_{name}_{array}_cu_vref2 = {conversion:.4f}")
             print(f"period_{name}_{array}_cu_vref2 = {period_energy(average):.4f}")
             if name == "paper_reading":
                 reading[array] = conversion
+
+    # Work the paper's order and its parasitics apart
+    say("sweeping the ideal array in the paper's order and with bottom-plate parasitics alone")
+    paper_order, _ = sweep(ideal_side(), vcm, sequence="lower_up")
+    bottom_only, _ = sweep(paper_side(top_fraction=0.0), vcm)
+    explain(results["ideal"], results["paper_parasitic"], paper_order, bottom_only)
     say(f"note: the paper_reading sequence gives {reading['ideal']:.2f} Cu Vref^2 in cycles 4 to 12 against the "
         f"paper's {PAPER_IDEAL}. With Cpb to ground it gives {reading['paper_parasitic']:.2f}, with Cpb in each "
         f"capacitor as equation 6 writes it {reading['bottom_in_capacitor']:.2f}, and with Cpb in each capacitor "

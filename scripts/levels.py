@@ -6,16 +6,10 @@ import sys
 
 import numpy as np
 
-from conversions import BenchError, read_run
+from conversions import BenchError, conversion_starts, read_run
 from stress import report_worst
 
 CONVERSIONS = 9
-FIRST_START_NS = 93.75
-PERIOD_NS = 500.0
-
-
-def starts():
-    return [FIRST_START_NS + index * PERIOD_NS for index in range(CONVERSIONS)]
 
 
 def fit_levels(inputs, codes, vref):
@@ -40,7 +34,7 @@ def main(argv):
     vref = float(vref_text)
 
     print(f"levels: reading {run_dir}", file=sys.stderr)
-    inputs, codes = read_run(run_dir, starts())
+    inputs, codes = read_run(run_dir, conversion_starts(CONVERSIONS))
     codes = np.array(codes, dtype=float)
 
     # Skip the warm-up conversion

@@ -5,9 +5,9 @@ import sys
 
 import numpy as np
 
+from conversions import FIRST_START_NS, PERIOD_NS
+
 COLUMNS = ["sample", "cmp_clk", "xph", "xpl", "xnh", "xnl", "outp", "outn", "h0p", "h0n"]
-FIRST_START_NS = 93.75
-PERIOD_NS = 500.0
 
 
 def load(path):

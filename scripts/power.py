@@ -6,9 +6,8 @@ import re
 import subprocess
 import sys
 
-from conversions import BenchError, ideal_code, read_figures, read_run
+from conversions import BenchError, conversion_starts, ideal_code, read_figures, read_run
 
-FIRST_START_NS = 93.75
 SCHEDULES = {
     "power_fast": {"period_ns": 500.0, "conversions": 5},
     "power_slow": {"period_ns": 4000.0, "conversions": 2},
@@ -100,7 +99,7 @@ def main(argv):
     except KeyError as error:
         raise BenchError(f"figure {error} missing from the log") from error
 
-    starts = [FIRST_START_NS + k * schedule["period_ns"] for k in range(schedule["conversions"])]
+    starts = conversion_starts(schedule["conversions"], period_ns=schedule["period_ns"])
     inputs, codes = read_run(run_dir, starts)
     wrong = check_codes(inputs, codes, vref)
     if wrong:

@@ -4,19 +4,13 @@
 import os
 import sys
 
-from conversions import BenchError, read_run
+from conversions import BenchError, conversion_starts, read_run
 from stress import report_worst
 
 CONVERSIONS = 5
-FIRST_START_NS = 93.75
-PERIOD_NS = 500.0
 
 # Conversions of the deck: warm-up, reference level, positive overdrive, negative overdrive, reference again
 REFERENCE, POSITIVE, NEGATIVE, AFTER = 1, 2, 3, 4
-
-
-def starts():
-    return [FIRST_START_NS + index * PERIOD_NS for index in range(CONVERSIONS)]
 
 
 def summarise(codes):
@@ -37,7 +31,7 @@ def main(argv):
 
     # Read the codes and the worst device
     print(f"ratings: reading {run_dir}", file=sys.stderr)
-    _, codes = read_run(run_dir, starts())
+    _, codes = read_run(run_dir, conversion_starts(CONVERSIONS))
     for name, value in summarise(codes).items():
         print(f"{name} = {value}")
     report_worst(run_dir, "ratings", "device_max_v")

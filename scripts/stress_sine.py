@@ -4,16 +4,10 @@
 import os
 import sys
 
-from conversions import BenchError, ideal_code, read_run
+from conversions import BenchError, conversion_starts, ideal_code, read_run
 from stress import report_worst
 
 CONVERSIONS = 5
-FIRST_START_NS = 93.75
-PERIOD_NS = 500.0
-
-
-def starts():
-    return [FIRST_START_NS + index * PERIOD_NS for index in range(CONVERSIONS)]
 
 
 def main(argv):
@@ -25,7 +19,7 @@ def main(argv):
 
     # Check that every conversion finished, so the record holds the whole swing
     print(f"stress_sine: reading {run_dir}", file=sys.stderr)
-    inputs, codes = read_run(run_dir, starts())
+    inputs, codes = read_run(run_dir, conversion_starts(CONVERSIONS))
     worst_code_error = 0
     for index, (code, value) in enumerate(zip(codes, inputs)):
         error = code - ideal_code(value, vref)

@@ -4,11 +4,10 @@
 import os
 import sys
 
-from conversions import BenchError, read_codes
+from conversions import FIRST_START_NS, BenchError, conversion_starts, read_codes
 
-BEFORE_START_NS = 93.75
+# One conversion before power-down, three after it
 AFTER_START_NS = 2656.25
-PERIOD_NS = 500.0
 
 
 def first_vs_third(codes_after):
@@ -22,7 +21,7 @@ def main(argv):
     if not run_dir:
         raise BenchError("SIGNOFF_DIR must be set")
     print(f"wake: reading {run_dir}", file=sys.stderr)
-    starts = [BEFORE_START_NS] + [AFTER_START_NS + k * PERIOD_NS for k in range(3)]
+    starts = [FIRST_START_NS] + conversion_starts(3, first_ns=AFTER_START_NS)
     with open(os.path.join(run_dir, "codes.txt")) as handle:
         codes = read_codes(handle.read(), starts)
     for index, code in enumerate(codes):

@@ -7,7 +7,7 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
 
 import agreement  # noqa: E402
-from conversions import BenchError  # noqa: E402
+from conversions import BenchError, conversion_starts  # noqa: E402
 
 STEP_NS = 0.1
 
@@ -18,7 +18,7 @@ def clock_record(path, starts_ns, residues, edge_offset_ns=200.0, spacing_ns=31.
     The difference changes right after every rising edge, so a reading taken after the edge
     or at the falling edge gets the next value or falling_value instead.
     """
-    time_ns = np.arange(0.0, starts_ns[-1] + agreement.PERIOD_NS, STEP_NS)
+    time_ns = np.arange(0.0, starts_ns[-1] + 500.0, STEP_NS)
     clock = np.zeros_like(time_ns)
     difference = np.zeros_like(time_ns)
     for start, row in zip(starts_ns, residues):
@@ -121,9 +121,9 @@ def test_top_plate_gain_is_the_slope_and_rejects_nonsense():
 
 
 def test_agreement_starts_follow_the_decks():
-    times = agreement.starts(agreement.DECKS["levels"])
+    times = conversion_starts(agreement.DECKS["levels"])
     assert len(times) == 9 and times[0] == 93.75 and times[8] == pytest.approx(4093.75)
-    assert len(agreement.starts(agreement.DECKS["boundary"])) == 7
+    assert len(conversion_starts(agreement.DECKS["boundary"])) == 7
 
 
 def test_an_unknown_deck_fails(monkeypatch):

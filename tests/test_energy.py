@@ -140,7 +140,7 @@ def test_ideal_reset_costs_vref_nothing():
 
 
 def test_paper_order_gives_the_same_codes():
-    _, codes = energy.sweep(energy.ideal_side(), 0.5, lower_side_up=True)
+    _, codes = energy.sweep(energy.ideal_side(), 0.5, sequence="lower_up")
     assert codes == list(range(energy.CODES))
 
 
@@ -394,7 +394,7 @@ def test_script_prints_every_figure(tmp_path):
     assert found["conversion_paper_reading_bottom_in_capacitor_and_ground_cu_vref2"] == pytest.approx(1.52, rel=0.01)
     assert found["period_project_ideal_cu_vref2"] == pytest.approx(8.80, rel=0.01)
     assert found["period_h_down_l_up_ideal_cu_vref2"] == pytest.approx(9.68, rel=0.01)
-    for sequence in energy.SEQUENCES:
+    for sequence in energy.REPORTED:
         for part in ("conversion", "period"):
             assert f"{part}_{sequence}_paper_parasitic_cu_vref2" in found
     assert "note:" in result.stderr

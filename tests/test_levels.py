@@ -9,12 +9,15 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 import levels  # noqa: E402
 import stress  # noqa: E402
 
+# The levels deck's schedule: nine conversions from 93.75 ns, one every 500 ns
+STARTS = [93.75 + 500.0 * index for index in range(9)]
+
 SCRIPT = Path(__file__).resolve().parents[1] / "scripts" / "levels.py"
 FRACTIONS = [0.0, 0.05, -0.95, 0.7, -0.4, 0.95, -0.05, 0.4, -0.7]
 
 
 def done_time(index):
-    return levels.FIRST_START_NS + 14.5 * 31.25 + index * levels.PERIOD_NS + 1.0
+    return STARTS[index] + 14.5 * 31.25 + 1.0
 
 
 def write_inputs(path, starts, fractions, vref=1.0):
@@ -33,7 +36,7 @@ def write_inputs(path, starts, fractions, vref=1.0):
 
 
 def write_run(folder, codes, fractions=FRACTIONS, vref=1.0):
-    write_inputs(folder / "inputs.txt", levels.starts(), fractions, vref)
+    write_inputs(folder / "inputs.txt", STARTS, fractions, vref)
     time = np.linspace(0, 5e-6, 20)
     np.savetxt(folder / "stress.txt", np.column_stack([time, np.full(20, 0.25)] * len(stress.NODES)))
     (folder / "codes.txt").write_text("".join(f"{done_time(i):.3f} {c}\n" for i, c in enumerate(codes)))

@@ -24,7 +24,7 @@ def write_run(folder, code_shift=0, pair_swing=0.3, drop_last=False):
 
     # Codes of an ideal converter, one done half a cycle after the last decision
     lines = []
-    starts = stress_sine.starts()
+    starts = [93.75 + 500.0 * index for index in range(5)]
     if drop_last:
         starts = starts[:-1]
     for start in starts:

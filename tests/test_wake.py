@@ -12,7 +12,8 @@ SCRIPT = Path(__file__).resolve().parents[1] / "scripts" / "wake.py"
 
 
 def write_codes(folder, codes):
-    starts = [wake.BEFORE_START_NS] + [wake.AFTER_START_NS + k * wake.PERIOD_NS for k in range(3)]
+    # One conversion before power-down and three after it, as the wake deck runs them
+    starts = [93.75, 2656.25, 3156.25, 3656.25]
     (folder / "codes.txt").write_text("".join(f"{s + 453.125 + 1:.3f} {c}\n" for s, c in zip(starts, codes)))
 
 
