@@ -40,7 +40,7 @@ The figures below come from one whole `signoff run` of signoff/jasmine.toml and 
 
 | Row | Limit | Value | Corner | From | Run |
 |---|---|---|---|---|---|
-| levels_typical: code error over the eight levels, best-fit gain and offset removed | 2 LSB | 0.18 LSB | tt | transistors | sign-off run, levels |
+| levels_typical: code error over the eight levels (±0.05, ±0.4, ±0.7, ±0.95 of full scale), best-fit gain and offset removed | 2 LSB | 0.18 LSB | tt | transistors | sign-off run, levels |
 | levels_corners: the same at every corner | 2 LSB | 0.18 LSB (worst) | ff_hot | transistors | sign-off run, levels |
 | gain_error (reported) | | +3.3 to +4.2% | all | transistors | sign-off run, levels |
 | model_sndr: SNDR near Nyquist at -0.5 dBFS, worst of six mismatch draws | 56 dB | 57.47 dB (worst); 58.26 at tt, 58.80 at ss_cold | ff_hot | model | sign-off run, model |

@@ -30,7 +30,7 @@ Each side's top plate is split in two halves (H and L), each with its own bootst
 | code[9:0] | out | Offset binary, 512 at zero differential input |
 | done | out | High for one clock period after each new code |
 
-The code is about 512 + (vinp - vinn) (1 + G) / LSB, with LSB = 2 vref / 1024 = 1.953 mV and a gain error G of +3 to +4% that comes from the top plate's own capacitance. It clips to 0 and 1023. No trim is applied, so you remove gain and offset in firmware if you need them.
+The code is about 512 + (vinp - vinn) (1 + G) / LSB, with LSB = 2 vref / 1024 = 1.953 mV and a gain error G of +3 to +4% that comes from the top plate's own capacitance. It clips to 0 and 1023. No trim is applied, so you remove gain and offset in firmware if you need them. The code error under Electrical characteristics is measured at eight levels (±0.05, ±0.4, ±0.7 and ±0.95 of full scale) and includes each code's rounding there; at other inputs that rounding alone can leave up to one LSB after the same fit.
 
 ## Conversion timing
 
@@ -89,7 +89,7 @@ The corners are tt (1.2 V, 27 C), ss_cold (slow transistors and passives, 1.08 V
 | Conversion rate, fast and slow | | 2, 0.25 | | MS/s | logic | 32 MHz clock |
 | SNDR near Nyquist at -0.5 dBFS, worst of six mismatch draws | 57.47 (ff_hot) | 58.26 | 58.80 (ss_cold) | dB | model | sign-off run, model |
 | DNL, worst of six mismatch draws | 0.68 (ss_cold) | 0.74 | 1.00 (ff_hot) | LSB | model | sign-off run, model |
-| Code error over eight levels, best-fit gain and offset removed | 0.18 | 0.18 | 0.18 (ff_hot) | LSB | transistors | sign-off run, levels |
+| Code error at ±0.05, ±0.4, ±0.7 and ±0.95 of full scale, best-fit gain and offset removed | 0.18 | 0.18 | 0.18 (ff_hot) | LSB | transistors | sign-off run, levels |
 | Code error with mismatch, worst of 3 samples | | 0.65 | | LSB | transistors | sign-off run, levels |
 | Gain error | +3.3 (ss_cold) | +3.7 | +4.2 (ff_hot) | % | transistors | sign-off run, levels |
 | Offset at zero input (best-fit line, no mismatch) | | -0.5 | | LSB | transistors | sign-off run, levels |
