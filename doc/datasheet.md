@@ -30,7 +30,7 @@ Each side's top plate is split in two halves (H and L), each with its own bootst
 | code[9:0] | out | Offset binary, 512 at zero differential input |
 | done | out | High for one clock period after each new code |
 
-The code is about 512 + (vinp - vinn) (1 + G) / LSB, with LSB = 2 vref / 1024 = 1.953 mV and a gain error G of +3 to +4% that comes from the top plate's own capacitance. It clips to 0 and 1023. No trim is applied, so you remove gain and offset in firmware if you need them. The code error under Electrical characteristics is measured at eight levels (±0.05, ±0.4, ±0.7 and ±0.95 of full scale) and includes each code's rounding there; at other inputs that rounding alone can leave up to one LSB after the same fit.
+The code is about 512 + (vinp - vinn) (1 + G) / LSB, with LSB = 2 vref / 1024 = 1.953 mV and a gain error G of +3 to +4% that comes from the top plate's own capacitance. It clips to 0 and 1023. No trim is applied, so you remove gain and offset in firmware if you need them. The code-error row under Electrical characteristics includes each code's rounding at the eight levels it names; at other inputs that rounding alone can leave up to one LSB after the same fit.
 
 ## Conversion timing
 
